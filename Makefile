@@ -1,0 +1,31 @@
+PYTHON ?= python3
+export TMPDIR := /tmp
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all check test signoff clean
+
+all: build/agref_tar.spice benches/testpad_frames.spice
+
+build/agref_tar.v: rtl/agref_tar.sv rtl/synth.tcl
+	mkdir -p build
+	yosys -q -c rtl/synth.tcl
+
+build/agref_tar.spice: build/agref_tar.v agref/tar_spice.py
+	$(PYTHON) agref/tar_spice.py build/agref_tar.v build/agref_tar.spice
+
+benches/testpad_frames.spice: benches/register_frames.py
+	$(PYTHON) benches/register_frames.py > $@
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@echo "OPEN ITEMS (signoff/pending)"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+check: test signoff
+
+clean:
+	rm -rf build

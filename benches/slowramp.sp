@@ -1,0 +1,21 @@
+agref start-up on a 1 ms supply ramp
+.include fixture.spice
+.param vdd=3.3 vddl=1.2
+vsup vsup 0 pwl(0 0 1m {vdd})
+vsupl vsupl 0 {vddl}
+
+* REGISTER
+vsclk nsclk 0 0
+vsdi nsdi 0 0
+vsload nsload 0 0
+vrst nrst 0 pwl(0 0 1u 0 1.005u {vddl})
+
+.control
+tran 1u 1.2m 0 1u
+meas tran vout_v find v(vref) at=1.2m
+meas tran vr3_end find v(xdut.vb) at=1.2m
+meas tran vc2_end find v(xdut.vc2) at=1.2m
+let vr3_mv = 1000*(vr3_end - vc2_end)
+print vr3_mv
+.endc
+.end

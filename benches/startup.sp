@@ -1,0 +1,27 @@
+agref start-up on a 10 us supply ramp
+.include fixture.spice
+.param vdd=3.3 vddl=1.2
+vsup vsup 0 pwl(0 0 10u {vdd})
+vsupl vsupl 0 {vddl}
+
+* REGISTER
+* Reset for the first microsecond, then left idle with every source off
+vsclk nsclk 0 0
+vsdi nsdi 0 0
+vsload nsload 0 0
+vrst nrst 0 pwl(0 0 1u 0 1.005u {vddl})
+
+.control
+tran 0.1u 150u 0 0.1u
+meas tran vout_v find v(vref) at=150u
+meas tran vr3_end find v(xdut.vb) at=150u
+meas tran vc2_end find v(xdut.vc2) at=150u
+meas tran idd_avg avg i(vsup) from=140u to=150u
+meas tran vref_peak max v(vref) from=0 to=150u
+let idd_ua = -1e6*idd_avg
+let vr3_mv = 1000*(vr3_end - vc2_end)
+let vref_peak_v = vref_peak
+print idd_ua vr3_mv vref_peak_v
+wrdata settle.dat v(vref)
+.endc
+.end

@@ -1,0 +1,27 @@
+.subckt agref_startup vdd vss vc2 pbias d1
+
+* DETECTOR
+* Qs is two 16-unit clusters at vc2, 2.5 uA when the core runs and nothing at zero current
+xqs sdet vc2 vss vss agref_npn16
+xqs2 sdet vc2 vss vss agref_npn16
+xmpu1 sdet vss vdd vdd sg13_hv_pmos w=0.3u l=100u    $ always-on pull-up, 0.3 uA, release near 25 % of Qs
+xmpu2 nhys vss vdd vdd sg13_hv_pmos w=0.3u l=100u    $ second pull-up, switched out once running
+xmh sdet run nhys vdd sg13_hv_pmos w=0.5u l=0.5u    $ hysteresis switch
+
+* BUFFERS
+xmi1n run sdet vss vss sg13_hv_nmos w=0.5u l=0.5u
+xmi1p run sdet vdd vdd sg13_hv_pmos w=1u l=0.5u
+xmi2n kick run vss vss sg13_hv_nmos w=0.5u l=0.5u
+xmi2p kick run vdd vdd sg13_hv_pmos w=1u l=0.5u
+
+* KICK
+* Mk1 turns the mirror on with a few uA; Mk2 holds the first stage low so M7 charges vref whatever the offset
+xmk1 pbias kick vss vss sg13_hv_nmos w=0.3u l=20u
+xmk2 d1 kick vss vss sg13_hv_nmos w=1u l=0.5u
+
+* WIRE LOADS
+xwsdet sdet vss cparasitic c=10f
+xwrun run vss cparasitic c=5f
+xwkick kick vss cparasitic c=10f
+xwnhys nhys vss cparasitic c=2f
+.ends agref_startup
