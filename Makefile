@@ -3,7 +3,7 @@ export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff clean
+.PHONY: all check test signoff review clean
 
 all: build/agref_tar.spice benches/testpad_frames.spice
 
@@ -26,6 +26,11 @@ signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 check: test signoff
+
+# review runs, which no row judges
+review: all
+	signoff sim signoff/agref.toml vbe --corner tt
+	signoff sim signoff/agref.toml npn_mismatch --corner tt --samples 3
 
 clean:
 	rm -rf build

@@ -51,16 +51,21 @@ def _as_vector(values, name):
     return vector
 
 
+def _paired(scale, values, scale_name, value_name, least):
+    scale = _as_vector(scale, scale_name)
+    values = _as_vector(values, value_name)
+    if scale.size != values.size:
+        raise ValueError(f"{scale_name} has {scale.size} points but {value_name} has {values.size}")
+    if scale.size < least:
+        raise ValueError(f"at least {least} {scale_name} points are needed, got {scale.size}")
+    return scale, values
+
+
 # TEMPERATURE COEFFICIENT
 
 def box_tc(temperature, vref, t_nominal=T_NOMINAL_C):
     """Box-method TC of vref over the sweep, normalised to vref at t_nominal."""
-    temperature = _as_vector(temperature, "temperature")
-    vref = _as_vector(vref, "vref")
-    if temperature.size != vref.size:
-        raise ValueError(f"temperature has {temperature.size} points but vref has {vref.size}")
-    if temperature.size < 3:
-        raise ValueError(f"at least 3 sweep points are needed, got {temperature.size}")
+    temperature, vref = _paired(temperature, vref, "temperature", "vref", 3)
     t_nominal = float(t_nominal)
     if not math.isfinite(t_nominal):
         raise ValueError(f"nominal temperature {t_nominal} is not finite")
@@ -111,12 +116,7 @@ def settle_time(time, vout, ramp_end, low, high, band=SETTLE_BAND):
     Returns None when the final value lies outside low..high, because a
     reference that never started also holds still, and settles at once.
     """
-    time = _as_vector(time, "time")
-    vout = _as_vector(vout, "vout")
-    if time.size != vout.size:
-        raise ValueError(f"time has {time.size} points but vout has {vout.size}")
-    if time.size < 2:
-        raise ValueError(f"at least 2 time points are needed, got {time.size}")
+    time, vout = _paired(time, vout, "time", "vout", 2)
     if not np.all(np.diff(time) > 0):
         raise ValueError("time is not strictly ascending")
     if not low < high:
@@ -186,10 +186,7 @@ def read_one_vector(path, name):
 
 def read_tc_table(path):
     """Read the temperature and vref columns of the tc bench output."""
-    scale, values = read_wrdata(path)
-    if values.shape[1] != 1:
-        raise ValueError(f"{path}: expected one vector (vref), found {values.shape[1]}")
-    return scale, values[:, 0]
+    return read_one_vector(path, "vref")
 
 
 # MISMATCH SPREAD

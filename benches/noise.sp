@@ -13,8 +13,9 @@ vsupl vsupl 0 {vddl}
 .control
 op
 let vr3_mv = 1000*(v(xdut.vb) - v(xdut.vc2))
+let vbg_v = v(xdut.xcore.vbg)
 let vref_v = v(vref)
-print vr3_mv vref_v
+print vr3_mv vbg_v vref_v
 noise v(vref) vsup lin 1 10k 10k 1
 let vn_10k_nv = 1e9*onoise_spectrum
 print vn_10k_nv
