@@ -60,7 +60,8 @@ exactly that: the run is planned and no result exists.
        1.6 V rating, and avalanche moves vref with vdd.
      - high
      - An sg13_hv_nmos cascode on Q3, its gate at one VGS plus one VBE from
-       a leg of its own (not from vref, see doc/failures.md).
+       a leg of its own (not from vref, which gave a second stable state; see
+       Design failures, Second stable state of the bias loop).
      - psrr prints every npn's VCE: Q3 0.675 V at tt, 0.760 V at
        slow_cold, 0.599 V at fast_hot. Q1, Q2 and Q14 are diodes. The
        detector npn Qs saturates at about 8 mV.

@@ -26,7 +26,7 @@ Each entry is a failure met while building the first cut at transistor level, wi
 ## Solver stalls at the register's edges
 
 - **Failed:** testpad stopped with "timestep too small" 2 ns into an sdi or sclk edge, in a core or start-up npn.
-- **Cause:** with vddl fed through 10 ohm, the step through the cells' switching was too long for the flip-flop chain. The register's own block runs showed the same with four flip-flops and none with one or two.
+- **Cause:** with vddl fed through 10 ohm, the step through the cells' switching was too long for the flip-flop chain. A block run of the register alone, made outside the project's benches, showed the same with four flip-flops and none with one or two.
 - **Fix:** the register sources of testpad are written by `benches/register_frames.py` with every 5 ns edge in 20 straight pieces, so the step stays near 0.25 ns while the cells switch. The edges are unchanged.
 - **Tried and removed:** an NMOS clamp from vref that held the detector npn out of saturation. It did not cure the stall, and once vref rose above about 2 V it held the detector high, so the start-up could never release (the psrr .op found that state).
 - **Run:** testpad at tt, all four selections.
@@ -57,4 +57,4 @@ Each entry is a failure met while building the first cut at transistor level, wi
 - **Failed:** with vddl absent, the first level shifter came up with every test switch on and the pad pull-down off, drawing 2.3 to 5.6 uA from vdd.
 - **Cause:** the symmetric latch had no preferred state with both inputs at 0 V.
 - **Fix:** an asymmetric latch with a keeper on out and 38 fF of cap_cmim on each side.
-- **Run:** block runs of agref_tmux with vddl at 0 V and vdd ramps of 1 us, 10 us and 1 ms at tt, ss and ff.
+- **Run:** block runs of agref_tmux alone with vddl at 0 V and vdd ramps of 1 us, 10 us and 1 ms at tt, ss and ff, made outside the project's benches. In the project, novddl holds the whole circuit to it at every corner (pad at most 0.16 uV).
