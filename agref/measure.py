@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 T_NOMINAL_C = 27.0
-USAGE = "usage: python3 -m agref.measure tc [FILE] | settle RAMP_END_S LOW_V HIGH_V [FILE]"
+USAGE = ("usage: python3 -m agref.measure tc [FILE] | settle RAMP_END_S LOW_V HIGH_V [FILE]"
+         " | loopfit [FILE] | noiseshares [FILE]")
 SETTLE_BAND = 0.01
 
 # Python's float() also takes forms such as "1_000" and "infinity", which
@@ -26,6 +27,17 @@ class TcResult:
     vref_max_v: float
     t_at_min_c: float
     t_at_max_c: float
+
+
+@dataclass(frozen=True)
+class LoopFit:
+    f_u_mhz: float
+    p2_ratio: float  # lowest pole above f_u, over f_u
+    z_ratio: float  # lowest zero above f_u, over f_u, in magnitude
+    z_lhp: int  # 1 when that zero lies in the left half plane
+    fit_poles: int
+    fit_zeros: int
+    fit_error_pct: float
 
 
 @dataclass(frozen=True)
@@ -138,8 +150,7 @@ def settle_time(time, vout, ramp_end, low, high, band=SETTLE_BAND):
 
 # NGSPICE WRDATA TABLES
 
-def read_wrdata(path):
-    """Read a wrdata table, returning the scale and one value column per vector."""
+def _read_rows(path):
     path = Path(path)
     try:
         text = path.read_text(encoding="ascii")
@@ -165,16 +176,30 @@ def read_wrdata(path):
 
     if not rows:
         raise ValueError(f"{path}: no data")
+    return np.array(rows)
+
+
+def read_wrdata(path):
+    """Read a wrdata table, returning the scale and one value column per vector."""
+    table = _read_rows(path)
+    width = table.shape[1]
     if width % 2:
         raise ValueError(f"{path}: column count {width} is odd, expected (scale, value) pairs")
 
     # every vector carries its own copy of the scale
-    table = np.array(rows)
     scale = table[:, 0]
     for column in range(2, width, 2):
         if not np.array_equal(table[:, column], scale, equal_nan=True):
             raise ValueError(f"{path}: scale in column {column + 1} differs from column 1")
     return scale, table[:, 1::2]
+
+
+def read_complex_wrdata(path):
+    """Read a wrdata table of one complex vector of an ac run (frequency, real, imaginary)."""
+    table = _read_rows(path)
+    if table.shape[1] != 3:
+        raise ValueError(f"{path}: column count {table.shape[1]}, expected 3 (frequency, real, imaginary)")
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
 
 
 def read_one_vector(path, name):
@@ -187,6 +212,200 @@ def read_one_vector(path, name):
 def read_tc_table(path):
     """Read the temperature and vref columns of the tc bench output."""
     return read_one_vector(path, "vref")
+
+
+# LOOP GAIN FIT
+
+FIT_TOLERANCE = 0.01  # largest relative error of an accepted fit
+FIT_DECADES = 2.0  # band on each side of f_u
+FIT_MOST_POLES = 8
+FIT_LEAST_POINTS = 20
+DOUBLET = 0.05  # a pole and a zero closer than this, relative, cancel
+
+
+def unity_crossing(frequency, loop):
+    """f_u and phase margin where |loop| first falls through 1."""
+    frequency = _as_vector(frequency, "frequency")
+    loop = np.asarray(loop, dtype=complex)
+    if loop.shape != frequency.shape:
+        raise ValueError(f"frequency has {frequency.size} points but the loop gain has {loop.size}")
+    if not np.all(np.isfinite(loop)):
+        raise ValueError("the loop gain has a non-finite value")
+    if not np.all(np.diff(frequency) > 0) or frequency[0] <= 0:
+        raise ValueError("frequency is not positive and strictly ascending")
+
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise ValueError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:g} Hz, no crossing above it")
+    below = np.flatnonzero(magnitude < 1)
+    if below.size == 0:
+        raise ValueError(f"the loop gain stays above 1 up to {frequency[-1]:g} Hz")
+
+    # log-log interpolation between the two points around the crossing
+    index = int(below[0])
+    share = math.log(magnitude[index - 1]) / math.log(magnitude[index - 1] / magnitude[index])
+    f_u = math.exp(math.log(frequency[index - 1]) + share * math.log(frequency[index] / frequency[index - 1]))
+    phase = np.unwrap(np.angle(loop))
+    phase_u = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return f_u, 180.0 + math.degrees(phase_u)
+
+
+def _rational_fit(s, response, zeros, poles, iterations=40):
+    """Sanathanan-Koerner iteration for N(s)/D(s) with D(0) = 1, in relative error."""
+    weight = 1 / np.abs(response)
+    denominator = np.ones_like(s)
+    for _ in range(iterations):
+        columns = [s ** k for k in range(zeros + 1)] + [-response * s ** k for k in range(1, poles + 1)]
+        matrix = np.array(columns).T * (weight / denominator)[:, None]
+        target = response * weight / denominator
+        real_matrix = np.vstack([matrix.real, matrix.imag])
+        real_target = np.concatenate([target.real, target.imag])
+
+        # column scaling keeps the powers of s from swamping the solver
+        norms = np.linalg.norm(real_matrix, axis=0)
+        solution = np.linalg.lstsq(real_matrix / norms, real_target, rcond=None)[0] / norms
+        numerator = solution[:zeros + 1]
+        denominator_coefficients = np.concatenate([[1.0], solution[zeros + 1:]])
+        denominator = np.polyval(denominator_coefficients[::-1], s)
+
+    fitted = np.polyval(numerator[::-1], s) / denominator
+    error = float(np.max(np.abs(fitted / response - 1)))
+    return np.roots(denominator_coefficients[::-1]), np.roots(numerator[::-1]), error
+
+
+def _without_doublets(poles, zeros):
+    poles = list(poles)
+    zeros = list(zeros)
+    for zero in list(zeros):
+        if not poles:
+            break
+        nearest = min(poles, key=lambda pole: abs(pole - zero))
+        if abs(nearest - zero) < DOUBLET * abs(nearest):
+            poles.remove(nearest)
+            zeros.remove(zero)
+    return poles, zeros
+
+
+def fit_loop(frequency, loop, tolerance=FIT_TOLERANCE):
+    """Poles and zeros of the loop gain from a least-squares rational fit.
+
+    The fit covers FIT_DECADES on each side of f_u and takes the lowest order
+    whose largest relative error is within tolerance. Frequencies are scaled
+    by f_u, so each root's magnitude is its ratio to f_u.
+    """
+    f_u, _ = unity_crossing(frequency, loop)
+    band = (frequency >= f_u / 10 ** FIT_DECADES) & (frequency <= f_u * 10 ** FIT_DECADES)
+    if np.count_nonzero(band) < FIT_LEAST_POINTS:
+        raise ValueError(
+            f"only {np.count_nonzero(band)} points lie within {FIT_DECADES:g} decades of f_u "
+            f"({f_u:.4g} Hz), at least {FIT_LEAST_POINTS} are needed")
+    s = 1j * frequency[band] / f_u
+    response = np.asarray(loop)[band]
+
+    best = None
+    for poles in range(2, FIT_MOST_POLES + 1):
+        if 2 * (2 * poles) > 2 * s.size:
+            break
+        pole_roots, zero_roots, error = _rational_fit(s, response, poles - 1, poles)
+        if best is None or error < best[2]:
+            best = (pole_roots, zero_roots, error)
+        if error <= tolerance:
+            break
+    pole_roots, zero_roots, error = best
+    if error > tolerance:
+        raise ValueError(
+            f"no rational fit of up to {FIT_MOST_POLES} poles is within {tolerance:.1%} "
+            f"(best {error:.2%}), so the data are too noisy or too short")
+
+    pole_roots, zero_roots = _without_doublets(pole_roots, zero_roots)
+    high_poles = [pole for pole in pole_roots if abs(pole) > 1]
+    high_zeros = [zero for zero in zero_roots if abs(zero) > 1]
+    if not high_poles:
+        raise ValueError("the fit has no pole above f_u")
+    if not high_zeros:
+        raise ValueError("the fit has no zero above f_u")
+    p2 = min(high_poles, key=abs)
+    zero = min(high_zeros, key=abs)
+
+    return LoopFit(
+        f_u_mhz=f_u / 1e6,
+        p2_ratio=float(abs(p2)),
+        z_ratio=float(abs(zero)),
+        z_lhp=int(zero.real < 0),
+        fit_poles=len(pole_roots),
+        fit_zeros=len(zero_roots),
+        fit_error_pct=100 * error,
+    )
+
+
+# NOISE SHARES
+
+# Groups by device kind and place, because the extracted core renames its
+# devices. The amplifier stays a schematic, so its loads keep their names.
+NOISE_GROUPS = {
+    "pair": lambda name: ".xcore." in name and "sg13_hv_pmos" in name,
+    "mirror": lambda name: ".xamp.xm3." in name or ".xamp.xm4." in name,
+    "resistors": lambda name: ".xcore." in name and name.endswith(".nr1"),
+    "npn": lambda name: ".xcore." in name and "qnpn13g2" in name,
+}
+NOISE_LINE = re.compile(r"onoise_(.+?) = (\S+)$")
+NOISE_SUM_TOLERANCE = 0.02
+
+
+def read_noise_print(path):
+    """Read ngspice's 'print all' of a one-point noise1 plot.
+
+    Returns the total output noise and each device's part, both in V/rtHz.
+    A device's own terms (flicker, thermal, ends) are dropped, because the
+    device's line already holds their sum.
+    """
+    path = Path(path)
+    parts = {}
+    total = None
+    for number, line in enumerate(path.read_text(encoding="ascii", errors="replace").splitlines(), start=1):
+        line = line.strip()
+        if not line.startswith("onoise_"):
+            continue
+        match = NOISE_LINE.fullmatch(line)
+        if not match or not NUMBER.fullmatch(match.group(2)):
+            raise ValueError(f"{path}:{number}: cannot read '{line}'")
+        name, value = match.group(1), float(match.group(2))
+        if not math.isfinite(value) or value < 0:
+            raise ValueError(f"{path}:{number}: noise {value} is not a finite positive density")
+        if name == "spectrum":
+            total = value
+        else:
+            parts.setdefault(name, value)
+    if total is None:
+        raise ValueError(f"{path}: no onoise_spectrum line")
+    if not parts:
+        raise ValueError(f"{path}: no device noise lines")
+
+    names = sorted(parts)
+    devices = {}
+    for name in names:
+        if any(len(other) < len(name) and name.startswith(other) and name[len(other)] in "_ "
+               for other in names):
+            continue
+        devices[name] = parts[name]
+    return total, devices
+
+
+def noise_shares(total, devices):
+    """Share of the output noise power of each group, in percent."""
+    power = sum(value ** 2 for value in devices.values())
+    if total <= 0:
+        raise ValueError(f"total noise {total} must be positive")
+    if abs(power / total ** 2 - 1) > NOISE_SUM_TOLERANCE:
+        raise ValueError(
+            f"the devices add up to {math.sqrt(power):.4g} V/rtHz but the total is {total:.4g} V/rtHz")
+
+    shares = {group: 0.0 for group in NOISE_GROUPS}
+    shares["other"] = 0.0
+    for name, value in devices.items():
+        group = next((group for group, test in NOISE_GROUPS.items() if test(name)), "other")
+        shares[group] += 100 * value ** 2 / power
+    return shares
 
 
 # MISMATCH SPREAD
@@ -240,7 +459,32 @@ def _settle_command(arguments):
     return [f"settle_us = {settled * 1e6:.6g}"]
 
 
-COMMANDS = {"tc": _tc_command, "settle": _settle_command}
+def _loopfit_command(arguments):
+    if len(arguments) > 1:
+        raise ValueError(USAGE)
+    path = Path(arguments[0]) if arguments else _run_file("loop.dat")
+
+    frequency, loop = read_complex_wrdata(path)
+    result = fit_loop(frequency, loop)
+    return [f"{field.name} = {getattr(result, field.name):.6g}" for field in fields(result)]
+
+
+def _noiseshares_command(arguments):
+    if len(arguments) > 1:
+        raise ValueError(USAGE)
+    path = Path(arguments[0]) if arguments else _run_file("noise_parts.txt")
+
+    total, devices = read_noise_print(path)
+    shares = noise_shares(total, devices)
+    return [f"share_{group}_pct = {share:.4g}" for group, share in shares.items()]
+
+
+COMMANDS = {
+    "tc": _tc_command,
+    "settle": _settle_command,
+    "loopfit": _loopfit_command,
+    "noiseshares": _noiseshares_command,
+}
 
 
 def main(argv=None):

@@ -72,5 +72,6 @@ let fu_mhz = fu/1e6
 let t10k_db = t10k
 let tdc_db = tdc
 print pm_deg fu_mhz t10k_db tdc_db
+wrdata loop.dat loop
 .endc
 .end

@@ -18,5 +18,11 @@ print vr3_mv vbg_v vref_v
 noise v(vref) vsup lin 1 10k 10k 1
 let vn_10k_nv = 1e9*onoise_spectrum
 print vn_10k_nv
+
+* PARTS
+* Each device's share is read from this by the post step
+setplot noise1
+set width=400
+print all > noise_parts.txt
 .endc
 .end
