@@ -10,12 +10,19 @@ vsdi nsdi 0 0
 vsload nsload 0 0
 vrst nrst 0 pwl(0 0 1u 0 1.005u {vddl})
 
+* The kick and its release can fall anywhere in 0.8 to 2 V of supply, where
+* the bias loop snaps on within a microsecond. A tighter truncation-error
+* limit keeps the 1 us step from stalling there in some mismatch samples.
+.option trtol=1
+
 .control
 tran 1u 1.2m 0 1u
 meas tran vout_v find v(vref) at=1.2m
 meas tran vr3_end find v(xdut.vb) at=1.2m
 meas tran vc2_end find v(xdut.vc2) at=1.2m
+meas tran vref_peak max v(vref) from=0 to=1.2m
 let vr3_mv = 1000*(vr3_end - vc2_end)
-print vr3_mv
+let vref_peak_v = vref_peak
+print vr3_mv vref_peak_v
 .endc
 .end
