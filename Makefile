@@ -1,11 +1,15 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all check test signoff review clean
 
-all: build/agref_tar.spice benches/testpad_frames.spice
+all: build/agref_tar.spice benches/testpad_frames.spice build/layout/agref_core.gds
+
+build/layout/agref_core.gds: layout/core.py layout/npn_array.py layout/resistor_array.py layout/input_pair.py
+	$(KLAYOUT_PYTHON) layout/core.py build/layout
 
 build/agref_tar.v: rtl/agref_tar.sv rtl/synth.tcl
 	mkdir -p build

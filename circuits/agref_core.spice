@@ -103,13 +103,4 @@ xr5_46 nr5_45 vss vss rppd w=2u l=13.9u
 xm1 d1 va tail tail sg13_hv_pmos w=320u l=2u ng=32    $ non-inverting input
 xm2 d2 vb tail tail sg13_hv_pmos w=320u l=2u ng=32    $ inverting input
 
-* WIRE LOADS
-* Estimated routing capacitance until the core is drawn
-xwva va vss cparasitic c=20f
-xwvb vb vss cparasitic c=20f
-xwvc2 vc2 vss cparasitic c=30f
-xwvbg vbg vss cparasitic c=30f
-xwd1 d1 vss cparasitic c=10f
-xwd2 d2 vss cparasitic c=10f
-xwtail tail vss cparasitic c=10f
 .ends agref_core
