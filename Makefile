@@ -6,10 +6,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all check test signoff review clean
 
-all: build/agref_tar.spice benches/testpad_frames.spice build/layout/agref_core.gds
+all: build/agref_tar.spice benches/testpad_frames.spice build/layout/agref_core.gds build/layout/agref_core_extracted.spice
 
 build/layout/agref_core.gds: layout/core.py layout/npn_array.py layout/resistor_array.py layout/input_pair.py
 	$(KLAYOUT_PYTHON) layout/core.py build/layout
+
+build/layout/agref_core_extracted.spice: build/layout/agref_core.gds layout/no_self_heating.py circuits/agref_core.spice signoff/core.toml
+	signoff extract signoff/core.toml agref_core
+	$(PYTHON) layout/no_self_heating.py build/extracted/agref_core.spice $@
 
 build/agref_tar.v: rtl/agref_tar.sv rtl/synth.tcl
 	mkdir -p build

@@ -11,6 +11,8 @@ vsupl vsupl 0 {vddl}
 .include testpad_frames.spice
 
 .control
+* M6's drain current, to show that the vref selection leaves it enough
+save all @n.xdut.xamp.xm6.nsg13_hv_nmos[ids]
 tran 0.1u 965u 0 0.1u
 
 * INTERNAL NODES, TEST PATH OFF
@@ -44,5 +46,12 @@ let vref_min_v = vref_least2
 let offset_max_mv = 1000*offset_most2
 let vbe_err_uv = 1e6*abs(pad_vbe2 - vc2_off)
 print vref_min_v offset_max_mv vbe_err_uv
+
+* SECOND STAGE DURING VREF SELECTION
+meas tran m6_least min @n.xdut.xamp.xm6.nsg13_hv_nmos[ids] from=559.5u to=609.5u
+meas tran vref_most max v(vref) from=559.5u to=609.5u
+let m6_least_ua = 1e6*m6_least
+let vref_overshoot_mv = 1000*(vref_most - vref_off)
+print m6_least_ua vref_overshoot_mv
 .endc
 .end
