@@ -4,7 +4,7 @@ export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff review clean
+.PHONY: all check test signoff review crossings picture clean
 
 all: build/agref_tar.spice benches/testpad_frames.spice build/layout/agref_core.gds build/layout/agref_core_extracted.spice
 
@@ -25,6 +25,10 @@ build/agref_tar.spice: build/agref_tar.v agref/tar_spice.py
 benches/testpad_frames.spice: benches/register_frames.py
 	$(PYTHON) benches/register_frames.py > $@
 
+# the layout picture in doc/ is committed; remake it after a layout change
+picture: build/layout/agref_core.gds
+	$(KLAYOUT_PYTHON) layout/picture.py build/layout/agref_core.gds doc/core_layout.png
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
@@ -35,10 +39,33 @@ signoff: all
 
 check: test signoff
 
+# crossings of the specification's ranges outside the sign-off corners, which
+# CI does not run; doc/crossings.md keeps their figures
+CROSSINGS := ss_hot_low ff_cold_low fast_hot_low ss_fast_passives ff_slow_passives
+CROSSING_BENCHES := startup loop noise testpad
+
+crossings: all
+	mkdir -p build
+	rm -f build/crossings.log
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 >> build/crossings.log 2>&1 \
+	    || echo "CROSSING RUN FAILED: $$bench at $$corner" >> build/crossings.log; \
+	done; done
+	grep -v '^Not a sign-off' build/crossings.log
+	! grep -q '^CROSSING RUN FAILED' build/crossings.log
+
 # review runs, which no row judges
 review: all
 	signoff sim signoff/agref.toml vbe --corner tt
 	signoff sim signoff/agref.toml npn_mismatch --corner tt --samples 3
+	rm -rf build/review_skew
+	mkdir -p build/review_skew
+	git ls-files | tar cf - -T - | tar xf - -C build/review_skew
+	cp -r build/agref_tar.spice build/review_skew/
+	cd build/review_skew && patch -p1 < tests/cases/skewed_pair.patch && mkdir -p build && mv agref_tar.spice build/ \
+	  && for corner in slow_cold fast_hot; do for bench in startup slowramp; do \
+	    signoff sim signoff/agref.toml $$bench --corner $$corner --schematic --samples 0 || exit 1; \
+	  done; done
 
 clean:
 	rm -rf build

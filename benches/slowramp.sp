@@ -10,11 +10,6 @@ vsdi nsdi 0 0
 vsload nsload 0 0
 vrst nrst 0 pwl(0 0 1u 0 1.005u {vddl})
 
-* The kick and its release can fall anywhere in 0.8 to 2 V of supply, where
-* the bias loop snaps on within a microsecond. A tighter truncation-error
-* limit keeps the 1 us step from stalling there in some mismatch samples.
-.option trtol=1
-
 .control
 tran 1u 1.2m 0 1u
 meas tran vout_v find v(vref) at=1.2m

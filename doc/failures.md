@@ -58,3 +58,31 @@ Each entry is a failure met while building the first cut at transistor level, wi
 - **Cause:** the symmetric latch had no preferred state with both inputs at 0 V.
 - **Fix:** an asymmetric latch with a keeper on out and 38 fF of cap_cmim on each side.
 - **Run:** block runs of agref_tmux alone with vddl at 0 V and vdd ramps of 1 us, 10 us and 1 ms at tt, ss and ff, made outside the project's benches. In the project, novddl holds the whole circuit to it at every corner (pad at most 0.16 uV).
+
+## Start-up overshoot at release
+
+- **Failed:** vref rose to 1.64 V at tt and 1.68 V at slow_cold for about 0.5 us while the start-up released, against 1.32 V for the next stage's 1.2 V devices.
+- **Cause:** the start-up clamped d1 to vss, so M6 was off and M7 charged vref with its full current plus the kick's share of the mirror (Mk1 adds 44 times its own current to M7). The detector released only once vref had passed 1.2 V. A clamp weakened to about 0.5 uA let the loop act, but the loop then wound up while vref was below its value and overshot to 1.38 V at 85 C.
+- **Fix:** the start-up shorts d1 to d2 while it kicks, so M6 copies the tail as M4 does and the amplifier's offset has no say. vref rises to about where M7 less M6 meets the core's current, which is its own value, and the loop takes over without winding up. The block gained the port d2. The detector releases near 36 % of Qs's running current.
+- **Run:** `signoff sim signoff/agref.toml startup --corner CORNER` at tt, slow_cold and fast_hot with 30 samples: highest peak 1.253 V (slow_cold sample 18), on the schematic core.
+
+## Solver stalls on the slow supply ramp
+
+- **Failed:** 1 to 3 of 10 mismatch samples of slowramp stopped with "timestep too small" at 0.8 to 2 V of supply, at every corner. The first cut did the same at slow_cold and fast_hot, where CI runs no samples.
+- **Cause:** at low supply the kick holds vref near 0.5 V until M7 wins against M6, and the bias loop then snaps on within about a microsecond. The 1 us step met that snap at random places. The NMOS switch of the kick barely conducted below 1.5 V of supply.
+- **Fix:** a PMOS beside the kick's NMOS switch, and `trtol=1` in the sign-off options, which tightens the truncation-error limit. A 0.5 us step, itl4=400, gmin=1e-10, rshunt=1e10 and a capacitor on the detector node were tried and still stalled in some samples.
+- **Run:** slowramp at tt, slow_cold and fast_hot, each with 10 samples, with no stall, on the schematic core.
+
+## Extracted core stalling at zero current
+
+- **Failed:** with the extracted core, tc stopped at slow_cold with a failed operating point, testpad stopped at slow_cold 8.2 us into the ramp, and startup and slowramp stopped at 1 us in tt sample 9, each in a Q2 unit.
+- **Cause:** the extracted netlist carries every npn13G2 unit without selft=0, so the kit's default self-heating came back, with the thermal-node stall the schematic avoids. Sample 9 stalled at the reset edge, with 0.33 V of supply, for another reason: it still stalled with selft=0.
+- **Fix:** `layout/no_self_heating.py` writes Magic's extraction again with selft=0 on each npn13g2 unit, and signoff/agref.toml simulates that netlist (its `extracted` key). signoff still checks that it matches the schematic. Sample 9 runs with `trtol=1` (see above).
+- **Run:** tc at slow_cold on the extracted core, 23.3 ppm/C. startup, tt sample 9, run alone with trtol=1: 1.2034 V.
+
+## Via arrays in the core's channels
+
+- **Failed:** the first drawn core had 605 V3.b1 and 52 V4.b1 errors.
+- **Cause:** arrays of more than 3 by 3 vias need the wider space of V3.b1 and V4.b1, and the 2 um buses took 4 by 4 arrays at the minimum space.
+- **Fix:** the channel vias use a 0.3 um space.
+- **Run:** `signoff run signoff/core.toml`, DRC clean.
