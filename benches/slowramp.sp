@@ -5,10 +5,8 @@ vsup vsup 0 pwl(0 0 1m {vdd})
 vsupl vsupl 0 {vddl}
 
 * REGISTER
-vsclk nsclk 0 0
-vsdi nsdi 0 0
-vsload nsload 0 0
-vrst nrst 0 pwl(0 0 1u 0 1.005u {vddl})
+* Reset for the first microsecond, then left idle with every source off
+.include reset_frames.spice
 
 .control
 tran 1u 1.2m 0 1u

@@ -6,10 +6,7 @@ vsupl vsupl 0 {vddl}
 
 * REGISTER
 * Reset for the first microsecond, then left idle with every source off
-vsclk nsclk 0 0
-vsdi nsdi 0 0
-vsload nsload 0 0
-vrst nrst 0 pwl(0 0 1u 0 1.005u {vddl})
+.include reset_frames.spice
 
 .control
 tran 0.1u 150u 0 0.1u
