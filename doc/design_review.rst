@@ -4,11 +4,18 @@ Design review
 The plan was reviewed by reading, with hand calculations from the kit's model
 files, before any circuit was drawn. Ten faults were found and the plan was
 fixed. A second reading of the plan and the specification added two cases
-(S1, S2) against the benches. The table keeps each finding with its failing
+(S1, S2) against the benches. The first cut at transistor level was read and
+re-run, which gave R11 to R14. The changes that followed (the start-up's new
+port, the resistor units, the first stage and the compensation) were reviewed
+again by reading the specification and the changed plan alone, which gave
+C1 to C4. The table keeps each finding with its failing
 case, its severity, the fix, and the test or run that covers it. Runs are
 ``signoff sim signoff/agref.toml BENCH --corner CORNER`` on the schematic with
-estimated wire loads, unless the entry says otherwise. "Not run yet" means
-exactly that: the run is planned and no result exists.
+estimated wire loads for R1 to R10 and S1, S2, unless the entry says
+otherwise. From R11 on, figures are from ``signoff run signoff/agref.toml``
+with the drawn core simulated from its extracted netlist (capacitance only)
+and the other blocks as schematics. "Not run yet" means exactly that: the run
+is planned and no result exists.
 
 .. list-table::
    :header-rows: 1
@@ -123,3 +130,99 @@ exactly that: the run is planned and no result exists.
        internal node.
      - Rows ptat_at_pad and vref_at_pad (1 mV) in signoff/agref.toml,
        testpad at every corner.
+   * - R11
+     - At tt and 10 kHz the first stage held 77 % of the output noise power
+       (pair 42 %, NMOS mirror 35 %), and noise_10k_stretch missed at tt
+       (261 nV/rtHz) and fast_hot (280).
+     - medium
+     - Tail 40 uA, pair 320u/2u (L = 2 um because the pair's induced gate
+       noise grows with its area), mirror 30u/10u. The noise bench prints
+       each group's share.
+     - noise, extracted core: 217.9 / 195.9 / 231.4 nV/rtHz at tt /
+       slow_cold / fast_hot, stretch met. Shares at tt: pair 44.2 %, mirror
+       22.3 %, core resistors 25.4 %, npn 8.1 %. supply_current 98.9 uA.
+   * - R12
+     - The compensation was not measured: no bench printed the output pole
+       or the nulling zero.
+     - medium
+     - A least-squares rational fit (Sanathanan-Koerner, lowest order within
+       1 %, two decades each side of f_u) in agref/measure.py. The loop bench
+       prints f_u_mhz, p2_ratio, z_ratio and z_lhp. Rows output_pole (at
+       least 2.2), nulling_zero (at least 10) and nulling_zero_half_plane. Cc
+       went to 2.8 pF and Rz to 10.4k. The zero lies close to the pole that Rz
+       makes with d1, so its fitted place moves by up to a factor of 1.8
+       between fit orders. It is held with margin for that reason.
+     - loop, extracted core: f_u 0.90 / 0.70 / 1.09 MHz, p2 3.39 / 3.68 /
+       3.42 f_u, zero 18.9 / 18.0 / 13.2 f_u in the left half plane, phase
+       margin 67.5 / 66.6 / 67.2 deg. tests/test_loopfit.py recovers a
+       synthetic output pole and zero (left and right half plane) within 5 %
+       and fails short and noisy data.
+   * - R13
+     - vref rose to 1.64 V at tt (1.66 to 1.68 V at the cold corners) for
+       about 0.5 us while the start-up released. The next stage may sit on
+       1.2 V devices.
+     - high
+     - The start-up shorts d1 to d2 while it kicks (a transmission gate), so
+       M6 copies the tail and the loop takes over near its value without
+       winding up. Rows startup_peak, startup_peak_mismatch, slow_ramp_peak
+       and slow_ramp_peak_mismatch, at most 1.32 V. See Design failures,
+       Start-up overshoot at release.
+     - startup peak 1.244 V worst (slow_cold, -40 C), 1.218 V over 30 samples
+       at tt. slowramp peak 1.267 V worst (slow_cold), 1.305 V over 10
+       samples at tt (tt sample 4), which leaves 15 mV. A supply dip and
+       return is not run yet (see C1).
+   * - R14
+     - Three review runs were not made (R8's skewed pair, R9's M6 current,
+       R10 on the extracted core). The specification's own measurement of
+       LU.b and the wide-line rules was listed as a project part.
+     - medium
+     - Each run is made as below. signoff's DRC runs the kit's full deck and
+       its maximal rule deck, latch-up (LU.b) and the wide-metal spacing
+       rules included, so the project writes no rule checker of its own.
+       The specification's own measurement of those two rules is therefore
+       not made, and this is why.
+     - R8: ``make review`` applies tests/cases/skewed_pair.patch (M1 10 %
+       wider) to a copy and runs startup and slowramp at slow_cold and
+       fast_hot on the schematic. The core conducts in every run (drop
+       across R3 36.8 mV at slow_cold, 57.6 mV at fast_hot) and vout sits
+       57 mV (slow_cold) and 91 mV (fast_hot) low, the skew's offset (4.8 and
+       7.6 mV) times the noise gain of 12. R9: testpad prints M6's least current while vref is
+       selected, 21.2 / 11.2 / 32.1 uA at tt / slow_cold / fast_hot, with
+       vref at most 1.15 mV above its value. R10: the loop rows above, on the
+       extracted core. The core's DRC (kit deck with LU.b and wide metal) is
+       clean in ``signoff run signoff/core.toml``.
+   * - C1
+     - A supply that rises or dips through 1.5 to 1.8 V at slow_cold could
+       let the output stage run while the input pair has no headroom, so M6
+       stays off and vref follows vdd to about 1.5 V.
+     - high
+     - None. The 1 ms ramp passes through that window and vref snaps to
+       1.2 V once vdd reaches about 1.8 V, because the kick keeps d1 at d2
+       until then. A new bench, dip, holds the supply at 1.7 V for 40 us and
+       then at 0.8 V for 40 us. The reference keeps regulating at 1.7 V.
+     - slowramp peak 1.267 V at slow_cold. dip (extracted core): at 1.7 V
+       vref stays within 1.192 to 1.208 V at every corner (row
+       shallow_dip_peak). After the 0.8 V dip the peak is 1.203 / 1.246 /
+       1.3206 V at tt / slow_cold / fast_hot, so deep_dip_peak misses by
+       0.6 mV at fast_hot, where the core keeps running at 0.8 V and the loop
+       winds up during the dip. It stands in signoff/pending.
+   * - C2
+     - With d1 shorted to d2, M6 is not at M4's current density (M4 30u/10u
+       at 20 uA, M6 10u/2u at 25 uA), so M7 less M6 is 22 to 35 uA, not the
+       core's 30 uA, and the shorted state cannot hold the regulated point by
+       itself.
+     - medium
+     - None. The detector releases near 36 % of Qs's current, before that
+       point matters, and the peaks above show the hand-over.
+     - startup and slowramp peaks above, every corner and the samples.
+   * - C3
+     - By hand, f_u comes out at 1.2 to 1.45 MHz and the zero at 6.6 to 7.9
+       f_u, so the output-pole and zero rules could not both hold.
+     - low
+     - None. The loop bench measures them on the extracted core.
+     - output_pole and nulling_zero rows met at every corner (R12).
+   * - C4
+     - The plan's noise table still gave 10 uA and 800 um2 an input device.
+     - low
+     - The project's documents give the new sizes (20 uA, 640 um2).
+     - README and circuits/agref_core.spice.

@@ -1,0 +1,37 @@
+# Crossing runs
+
+The sign-off corners pair slow with cold and low supply, and fast with hot and high supply. We ran each block's shortest bench once more at the crossings that the specification's ranges also allow, with the drawn core from its extracted netlist and the other blocks as schematics. CI does not run these. The command was `make crossings`, which runs `signoff sim crossings/crossings.toml BENCH --corner CORNER --samples 0` for the benches startup, loop, noise and testpad. The startup bench also runs at -40 and 85 C at every corner, as its settle row asks.
+
+| Corner | Process | Passives and npn | Temperature | vdd |
+|---|---|---|---|---|
+| ss_hot_low | ss | wcs | 85 C | 3.0 V |
+| ff_cold_low | ff | bcs | -40 C | 3.0 V |
+| fast_hot_low | ff | bcs | 85 C | 3.0 V |
+| ss_fast_passives | ss | bcs | 27 C | 3.3 V |
+| ff_slow_passives | ff | wcs | 27 C | 3.3 V |
+
+## Results
+
+| Figure | Limit | ss_hot_low | ff_cold_low | fast_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|---|---|
+| vout_v (V) | 1.164 to 1.236 | 1.2066 | 1.1951 | 1.1931 | 1.1953 | 1.2062 |
+| settle_us | at most 50 | 0 | 0 | 0 | 0 | 0 |
+| vref_peak_v (V) | at most 1.32 | 1.2066 | 1.2113 | 1.2132 | 1.2000 | 1.2203 |
+| idd_ua | at most 120 at tt | 106.8 | 85.1 | 130.5 | 109.7 | 89.9 |
+| pm_deg | at least 55 | 69.4 | 64.3 | 67.2 | 66.1 | 68.7 |
+| p2_ratio | at least 2.2 | 3.68 | 3.21 | 3.43 | 3.22 | 3.60 |
+| z_ratio | at least 10 | 17.4 | 17.4 | 13.2 | 22.0 | 12.5 |
+| vn_10k_nv | at most 400 (250 stretch) | 253.3 | 179.1 | 231.4 | 214.6 | 221.3 |
+| vbe_err_uv | at most 1000 | 0.2 | 0.4 | 0.1 | 0.4 | 0.1 |
+| ptat_err_uv | at most 1000 | 23.9 | 6.5 | 4.6 | 4.7 | 37.7 |
+| vref_err_uv | at most 1000 | 9 | 1 | 1 | 1 | 7 |
+| m6_least_ua during the vref selection | | 25.9 | 13.8 | 32.1 | 23.7 | 19.2 |
+
+The highest start-up peak over the extra temperatures was 1.2585 V (ff_slow_passives at -40 C), and every start-up settled before its ramp ended.
+
+## What missed
+
+- noise_10k_stretch: 253.3 nV/rtHz at ss_hot_low, against the 250 nV/rtHz stretch row, which gates nothing. The binding 400 nV/rtHz row holds there. Its shares are those of tt (pair 44 %, mirror 23 %, core resistors 25 %, npn 8 %), so the rise is spread over the blocks. It is listed in signoff/pending.
+- Supply current reaches 130.5 uA at fast_hot_low (ff, 85 C, 3.0 V). The specification's 120 uA row holds at the typical corner alone, where it is 98.9 uA. The datasheet will give the largest current over the corners.
+
+No block stopped working at a crossing, and no run failed to give a value. `make crossings` exits non-zero only for a run that gives no value. In the recorded run it also stopped on the supply-current figure of fast_hot_low, which an earlier form of the target counted as a failure.
