@@ -7,7 +7,8 @@ xm10c tail pcas ntail vdd sg13_hv_pmos w=64u l=1u ng=32    $ cascode, keeps the 
 
 * FIRST-STAGE LOAD
 * Diode on d2 and M6 on d1, so va is the non-inverting input
-* Flicker noise at the input falls as 1/L^2, and 10 um keeps the mirror pole above 5 f_u
+* Flicker noise at the input falls as 1/L^2. A longer mirror lowered its pole
+* enough to cost phase margin (16 um gave 55 deg in the loop bench)
 xm3 d1 d2 vss vss sg13_hv_nmos w=30u l=10u ng=6
 xm4 d2 d2 vss vss sg13_hv_nmos w=30u l=10u ng=6
 

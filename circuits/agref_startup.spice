@@ -15,8 +15,9 @@ xmi2n kick run vss vss sg13_hv_nmos w=0.5u l=0.5u
 xmi2p kick run vdd vdd sg13_hv_pmos w=1u l=0.5u
 
 * KICK
-* Mk1 turns the mirror on with a few uA. Mk2 shorts the first stage's outputs
-* rather than clamping d1 to vss, so M6 copies the tail as M4 does, the
+* Mk1 turns the mirror on with a few uA. Mk2 and Mk2p short the first stage's
+* outputs rather than clamping d1 to vss (a transmission gate, because the NMOS
+* alone barely conducts below 1.5 V of supply), so M6 copies the tail as M4 does, the
 * amplifier's offset has no say, and vref rises to about where M7 less M6
 * meets the core's current. The loop then takes over near its own value and
 * does not wind up, which kept the overshoot at release under 60 mV.
