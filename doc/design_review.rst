@@ -186,8 +186,8 @@ is planned and no result exists.
        fast_hot on the schematic. The core conducts in every run (drop
        across R3 36.8 mV at slow_cold, 57.6 mV at fast_hot) and vout sits
        57 mV (slow_cold) and 91 mV (fast_hot) low, the skew's offset (4.8 and
-       7.6 mV) times the noise gain of 12. R9: testpad prints M6's least current while vref is
-       selected, 21.2 / 11.2 / 32.1 uA at tt / slow_cold / fast_hot, with
+       7.6 mV) times the noise gain of 12. R9: testpad prints M6's least
+       current while vref is selected, 21.2 / 11.2 / 32.1 uA at tt / slow_cold / fast_hot, with
        vref at most 1.15 mV above its value. R10: the loop rows above, on the
        extracted core. The core's DRC (kit deck with LU.b and wide metal) is
        clean in ``signoff run signoff/core.toml``.
