@@ -86,3 +86,10 @@ Each entry is a failure met while building the first cut at transistor level, wi
 - **Cause:** arrays of more than 3 by 3 vias need the wider space of V3.b1 and V4.b1, and the 2 um buses took 4 by 4 arrays at the minimum space.
 - **Fix:** the channel vias use a 0.3 um space.
 - **Run:** `signoff run signoff/core.toml`, DRC clean.
+
+## Overshoot after a deep supply dip
+
+- **Failed:** after the supply dips to 0.8 V for 40 us and returns in 10 us, vref peaks at 1.3206 V at fast_hot, against 1.32 V (row deep_dip_peak). tt gives 1.203 V and slow_cold 1.246 V.
+- **Cause:** at 85 C the core keeps conducting at 0.8 V of supply (vc2 at 0.44 V), so the detector never asks for a kick. The first stage saturates with d1 near 0 V during the dip and the loop winds up. At 0.8 V the detector's pull-ups barely conduct, so raising them cannot bring the kick back.
+- **Tried:** the restart pull-up raised from 0.3 to 0.6 uA gave 1.3204 V, because the kick still did not fire.
+- **Run:** `signoff sim signoff/agref.toml dip --corner fast_hot`, extracted core. The row stands in signoff/pending.
