@@ -1,6 +1,6 @@
 # Crossing runs
 
-The sign-off corners pair slow with cold and low supply, and fast with hot and high supply. We ran each block's shortest bench once more at the crossings that the specification's ranges also allow, with the drawn core from its extracted netlist and the other blocks as schematics. CI does not run these. The command was `make crossings`, which runs `signoff sim crossings/crossings.toml BENCH --corner CORNER --samples 0` for the benches startup, loop, noise and testpad. The startup bench also runs at -40 and 85 C at every corner, as its settle row asks.
+The sign-off corners pair slow with cold and low supply, and fast with hot and high supply. We ran each block's shortest bench once more at the crossings that the specification's ranges also allow, with the drawn core from its extracted netlist and the other blocks as schematics. CI does not run these. The command was `make crossings`, which runs `signoff sim crossings/crossings.toml BENCH --corner CORNER --samples 0` for the benches startup, loop, noise and testpad. The startup bench also runs at -40 and 85 C at every corner, as its settle row asks. The runs were made on the present circuits before the start-up benches' reset edge was written in 0.25 ns pieces, and before the dip bench existed.
 
 | Corner | Process | Passives and npn | Temperature | vdd |
 |---|---|---|---|---|
