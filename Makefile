@@ -58,17 +58,17 @@ crossings: all
 	# a missed row is recorded in doc/crossings.md; a run that gave no value fails here
 	! grep -q 'gave no value' build/crossings.log
 
-# review runs, which no row judges
+# review runs, which no row judges. The skewed-pair runs patch a copy, and the
+# skew moves vout by its offset times the noise gain, so the vout rows miss by
+# design. What is read is vr3_mv, which shows the core conducts.
 review: all
 	signoff sim signoff/agref.toml vbe --corner tt
 	signoff sim signoff/agref.toml npn_mismatch --corner tt --samples 3
 	rm -rf build/review_skew
-	mkdir -p build/review_skew
+	mkdir -p build/review_skew/build
 	git ls-files | tar cf - -T - | tar xf - -C build/review_skew
-	cp -r build/agref_tar.spice build/review_skew/
-	cd build/review_skew && patch -p1 < tests/cases/skewed_pair.patch && mkdir -p build && mv agref_tar.spice build/
-	# The skew moves vout by its offset times the noise gain, so the vout rows
-	# miss by design. What is read is vr3_mv, which shows the core conducts.
+	cp build/agref_tar.spice build/review_skew/build/
+	cd build/review_skew && patch -p1 < tests/cases/skewed_pair.patch
 	cd build/review_skew && for corner in slow_cold fast_hot; do for bench in startup slowramp; do \
 	  signoff sim signoff/agref.toml $$bench --corner $$corner --schematic --samples 0 > $$bench.$$corner.log 2>&1; \
 	  grep "^$$bench" $$bench.$$corner.log; grep -q "^$$bench $$corner: .*vr3_mv=" $$bench.$$corner.log || exit 1; \

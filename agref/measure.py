@@ -435,10 +435,15 @@ def _run_file(name):
     return Path(run_folder) / name
 
 
-def _tc_command(arguments):
+def _one_file(arguments, default):
+    """The command's only argument, or the bench's own output in its run folder."""
     if len(arguments) > 1:
         raise ValueError(USAGE)
-    path = Path(arguments[0]) if arguments else _run_file("tc.dat")
+    return Path(arguments[0]) if arguments else _run_file(default)
+
+
+def _tc_command(arguments):
+    path = _one_file(arguments, "tc.dat")
 
     temperature, vref = read_tc_table(path)
     result = box_tc(temperature, vref)
@@ -460,9 +465,7 @@ def _settle_command(arguments):
 
 
 def _loopfit_command(arguments):
-    if len(arguments) > 1:
-        raise ValueError(USAGE)
-    path = Path(arguments[0]) if arguments else _run_file("loop.dat")
+    path = _one_file(arguments, "loop.dat")
 
     frequency, loop = read_complex_wrdata(path)
     result = fit_loop(frequency, loop)
@@ -470,9 +473,7 @@ def _loopfit_command(arguments):
 
 
 def _noiseshares_command(arguments):
-    if len(arguments) > 1:
-        raise ValueError(USAGE)
-    path = Path(arguments[0]) if arguments else _run_file("noise_parts.txt")
+    path = _one_file(arguments, "noise_parts.txt")
 
     total, devices = read_noise_print(path)
     shares = noise_shares(total, devices)
