@@ -4,5 +4,6 @@
 |---|---|
 | tc_line.dat, tc_truncated.dat | tc bench tables with a known box TC, and the same table cut short |
 | loop_two_stage.dat, loop_truncated.dat | loop gains with a known output pole and zero, written by `make_loop_cases.py` (run it again to remake them) |
+| model_corners.json | synthetic model parameters for tt, slow_cold and fast_hot (exponential npn units, rppd units with a weak temperature and current dependence), written by `make_model_cases.py` (run it again to remake it) |
 | noise_parts.txt | a noise bench's device list with known shares, typed in |
 | skewed_pair.patch | the input pair skewed 10 % for the start-up review of `make review` |
