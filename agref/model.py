@@ -481,12 +481,12 @@ def error_budget(params, temp_c, design=DESIGN):
     return budget
 
 
-def sensitivities(params, temp_c, design=DESIGN):
-    """d vref / d shift of every series source, by central difference."""
+def sensitivities(params, temp_c, design=DESIGN, output="vref"):
+    """d output / d shift of every series source, by central difference."""
     gains = {}
     for name in SHIFTS:
-        up = operating_point(params, temp_c, design, shifts={name: SHIFT_STEP}).vref
-        down = operating_point(params, temp_c, design, shifts={name: -SHIFT_STEP}).vref
+        up = getattr(operating_point(params, temp_c, design, shifts={name: SHIFT_STEP}), output)
+        down = getattr(operating_point(params, temp_c, design, shifts={name: -SHIFT_STEP}), output)
         gains[name] = (up - down) / (2 * SHIFT_STEP)
     return gains
 
@@ -516,7 +516,12 @@ def noise_density(params, design=DESIGN):
 
 def sigma_vref(params, temp_c, design=DESIGN):
     """One sigma of vref under mismatch, in V."""
-    gains = sensitivities(params, temp_c, design)
+    return sigma(params, temp_c, design, "vref")
+
+
+def sigma(params, temp_c, design=DESIGN, output="vref"):
+    """One sigma of a node of the core (vref, vbg, vc2) under mismatch, in V."""
+    gains = sensitivities(params, temp_c, design, output)
     point = operating_point(params, temp_c, design)
     mismatch = params.mismatch
     units = design.resistor_units()

@@ -24,5 +24,11 @@ print vn_10k_nv
 setplot noise1
 set width=400
 print all > noise_parts.txt
+
+* SPECTRUM
+* For the datasheet's plot
+noise v(vref) vsup dec 10 10 10meg
+setplot noise2
+wrdata noise_spectrum.dat onoise_spectrum
 .endc
 .end

@@ -24,5 +24,6 @@ meas ac gain_worst max vdb(vref) from=100 to=1meg
 let psrr_10k_db = -gain_10k
 let psrr_worst_db = -gain_worst
 print psrr_10k_db psrr_worst_db
+wrdata psrr.dat vdb(vref)
 .endc
 .end
