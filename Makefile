@@ -15,12 +15,12 @@ build/layout/agref_core_extracted.spice: build/layout/agref_core.gds layout/no_s
 	signoff extract signoff/core.toml agref_core
 	$(PYTHON) layout/no_self_heating.py build/extracted/agref_core.spice $@
 
-build/agref_tar.v: rtl/agref_tar.sv rtl/synth.tcl
+build/agref_tar.v build/agref_tar.json &: rtl/agref_tar.sv rtl/synth.tcl
 	mkdir -p build
 	yosys -q -c rtl/synth.tcl
 
-build/agref_tar.spice: build/agref_tar.v agref/tar_spice.py
-	$(PYTHON) agref/tar_spice.py build/agref_tar.v build/agref_tar.spice
+build/agref_tar.spice: build/agref_tar.json agref/tar_spice.py
+	$(PYTHON) agref/tar_spice.py build/agref_tar.json build/agref_tar.spice
 
 benches/testpad_frames.spice: benches/register_frames.py
 	$(PYTHON) benches/register_frames.py > $@

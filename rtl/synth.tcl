@@ -16,7 +16,11 @@ hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean -purge
 
 # CHECK AND WRITE
+# Called through yosys because Tcl has a rename of its own. The Verilog and
+# the JSON netlist then share their cell and net names.
+yosys rename -enumerate
 check -assert
 stat -liberty $liberty
 file mkdir build
 write_verilog -noattr -noexpr -nohex -nodec build/agref_tar.v
+write_json build/agref_tar.json

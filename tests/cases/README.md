@@ -6,3 +6,6 @@
 | loop_two_stage.dat, loop_truncated.dat | loop gains with a known output pole and zero, written by `make_loop_cases.py` (run it again to remake them) |
 | noise_parts.txt | a noise bench's device list with known shares, typed in |
 | skewed_pair.patch | the input pair skewed 10 % for the start-up review of `make review` |
+| tar_small.json | a small Yosys JSON netlist of agref_tar with six cells, typed in |
+| tar_cells.spice | the kit's `.subckt` lines of those cells, in the kit's port order |
+| tar_small.spice | the subcircuit that `agref/tar_spice.py` must write from the two files above |
