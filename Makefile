@@ -4,7 +4,7 @@ export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff review crossings picture clean
+.PHONY: all check test signoff review crossings picture flow clean
 
 all: build/agref_tar.spice benches/testpad_frames.spice benches/reset_frames.spice build/layout/agref_core.gds build/layout/agref_core_extracted.spice
 
@@ -27,6 +27,11 @@ benches/testpad_frames.spice: benches/register_frames.py
 
 benches/reset_frames.spice: benches/register_frames.py
 	$(PYTHON) benches/register_frames.py --reset > $@
+
+# the register's OpenROAD flow and its timing at each Liberty corner, which
+# signoff runs as the tar_flow bench
+flow:
+	$(PYTHON) flow/run.py
 
 # the layout picture in doc/ is committed; remake it after a layout change
 picture: build/layout/agref_core.gds
