@@ -4,7 +4,7 @@ export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff review crossings picture clean
+.PHONY: all check test signoff review crossings picture flow clean
 
 all: build/agref_tar.spice benches/testpad_frames.spice benches/reset_frames.spice build/layout/agref_core.gds build/layout/agref_core_extracted.spice
 
@@ -15,18 +15,23 @@ build/layout/agref_core_extracted.spice: build/layout/agref_core.gds layout/no_s
 	signoff extract signoff/core.toml agref_core
 	$(PYTHON) layout/no_self_heating.py build/extracted/agref_core.spice $@
 
-build/agref_tar.v: rtl/agref_tar.sv rtl/synth.tcl
+build/agref_tar.v build/agref_tar.json &: rtl/agref_tar.sv rtl/synth.tcl
 	mkdir -p build
 	yosys -q -c rtl/synth.tcl
 
-build/agref_tar.spice: build/agref_tar.v agref/tar_spice.py
-	$(PYTHON) agref/tar_spice.py build/agref_tar.v build/agref_tar.spice
+build/agref_tar.spice: build/agref_tar.json agref/tar_spice.py
+	$(PYTHON) agref/tar_spice.py build/agref_tar.json build/agref_tar.spice
 
 benches/testpad_frames.spice: benches/register_frames.py
 	$(PYTHON) benches/register_frames.py > $@
 
 benches/reset_frames.spice: benches/register_frames.py
 	$(PYTHON) benches/register_frames.py --reset > $@
+
+# the register's OpenROAD flow and its timing at each Liberty corner, which
+# signoff runs as the tar_flow bench
+flow:
+	$(PYTHON) flow/run.py
 
 # the layout picture in doc/ is committed; remake it after a layout change
 picture: build/layout/agref_core.gds
