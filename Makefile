@@ -4,9 +4,9 @@ export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff review crossings picture flow clean
+.PHONY: all check test signoff review crossings picture flow datasheet clean
 
-all: build/agref_tar.spice benches/testpad_frames.spice benches/reset_frames.spice build/layout/agref_core.gds build/layout/agref_core_extracted.spice
+all: build/agref_tar.spice benches/testpad_frames.spice benches/reset_frames.spice build/layout/agref_core.gds build/layout/agref_core_extracted.spice flow
 
 build/layout/agref_core.gds: layout/core.py layout/npn_array.py layout/resistor_array.py layout/input_pair.py
 	$(KLAYOUT_PYTHON) layout/core.py build/layout
@@ -32,6 +32,16 @@ benches/reset_frames.spice: benches/register_frames.py
 # signoff runs as the tar_flow bench
 flow:
 	$(PYTHON) flow/run.py
+
+# the datasheet, its plots and the tester's limits in doc/ are committed; remake
+# them from a finished signoff run of the same commit
+RUN ?= signoff run signoff/agref.toml at commit $(shell git rev-parse --short HEAD)
+
+datasheet:
+	$(PYTHON) doc/make_plots.py build/signoff/agref/spec
+	$(PYTHON) doc/make_datasheet.py build/signoff/agref "$(RUN)"
+	$(PYTHON) -m agref.testlimits --source "$(RUN)" build/signoff/agref/spec/model/*/parameters.json > build/test_limits.md
+	mv build/test_limits.md doc/test_limits.md
 
 # the layout picture in doc/ is committed; remake it after a layout change
 picture: build/layout/agref_core.gds

@@ -24,7 +24,7 @@ MISMATCH_UNITS = 200
 RESISTORS = ("ra1", "ra2", "r3", "r4", "r5")
 
 PRINTED = re.compile(r"^\s*([A-Za-z_][\w()\[\].]*)\s*=\s*(" + NUMBER.pattern + r")\s*$", re.IGNORECASE)
-SPICE_FAILURE = re.compile(r"^\s*(error|.*simulation\(s\) aborted|.*timestep too small|.*no such vector)",
+SPICE_FAILURE = re.compile(r"^\s*(error|.*simulation\(s\) aborted|.*timestep too small|.*no such vector|.*is not available)",
                            re.IGNORECASE)
 
 

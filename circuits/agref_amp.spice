@@ -23,6 +23,12 @@ xm7c vref pcas nout vdd sg13_hv_pmos w=88u l=1u ng=44
 xcc vref ncc cap_cmim w=43.2u l=43.2u    $ 2.8 pF
 xrz ncc d1 vss rppd w=1u l=40u    $ 10.4k
 
+* ANTI-WINDUP
+* A dip deep enough to leave d1 near 0 V lets M7 run vref past 1.3 V when the
+* supply returns. The clamp pulls d1 up once vref leads it by a threshold and
+* is off at the regulated 0.27 V. Small, because its leakage reaches the offset.
+xmclamp d1 d1 vref vref sg13_hv_pmos w=2u l=1u
+
 * WIRE LOADS
 xwd1 d1 vss cparasitic c=20f
 xwnout nout vss cparasitic c=20f

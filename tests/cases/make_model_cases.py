@@ -1,4 +1,3 @@
-"""Writes model_corners.json, synthetic model parameters for the tt, slow_cold and fast_hot corners."""
 import json
 import math
 from pathlib import Path

@@ -91,5 +91,20 @@ Each entry is a failure met while building the first cut at transistor level, wi
 
 - **Failed:** after the supply dips to 0.8 V for 40 us and returns in 10 us, vref peaks at 1.3206 V at fast_hot, against 1.32 V (row deep_dip_peak). tt gives 1.203 V and slow_cold 1.246 V.
 - **Cause:** at 85 C the core keeps conducting at 0.8 V of supply (vc2 at 0.44 V), so the detector never asks for a kick. The first stage saturates with d1 near 0 V during the dip and the loop winds up. At 0.8 V the detector's pull-ups barely conduct, so raising them cannot bring the kick back.
-- **Tried:** the restart pull-up raised from 0.3 to 0.6 uA gave 1.3204 V, because the kick still did not fire.
-- **Run:** `signoff sim signoff/agref.toml dip --corner fast_hot`, extracted core. The row stands in signoff/pending.
+- **Tried:** the restart pull-up raised from 0.3 to 0.6 uA gave 1.3204 V, because the kick still did not fire. The waveform then showed vref following the returning supply up through M7 while d1 was still at 0.3 V, so M6 stayed off until vref had passed 1.3 V.
+- **Fix:** an anti-windup clamp in agref_amp, a PMOS diode (2u/1u) from vref to d1 in its own n-well on vref. It conducts once vref leads d1 by about a threshold, which pulls d1 up and turns M6 on during the return, and it is off at the regulated 0.27 V. A 4u/0.5u clamp gave 1.2165 V but its leakage at 85 C moved tc_box at fast_hot from 17.0 to 19.0 ppm/C, so the smaller one was kept.
+- **Run:** `signoff sim signoff/agref.toml dip --corner fast_hot`, extracted core: 1.2178 V, and tc at fast_hot 17.3 ppm/C. With the 4u/0.5u clamp, loop (three corners), startup, tc and dip (two or three corners), testpad, slowramp, noise and psrr (one corner each) met their rows. The whole set with the 2u/1u clamp is the sign-off run.
+
+## Amplifier offset by a servo on vb
+
+- **Failed:** the model bench's first amplifier run held vref at its target with a behavioural servo on vb. The operating point went through gmin and source stepping at every temperature, took 150 s, and at -40, -15, 10 and 85 C settled with vref at the rail (3.1 V). Where vref did reach its target, the small-signal gain from va was below 1, so the amplifier was not in its normal state.
+- **Cause:** the servo closes a second loop around the amplifier through the core's resistors, and a fresh operating point of that loop has several solutions.
+- **Fix:** vb is swept through va in 30 uV steps and `meas` finds where vref crosses its target and the model's ±20 mV about it, which gives the offset and the DC gain. The sweep carries its solution from point to point, and the whole run takes 25 s.
+- **Run:** `signoff sim signoff/agref.toml model --corner tt`, offsets from -29 to 438 uV over -40 to 85 C.
+
+## Planted R3 fault refused by extraction
+
+- **Failed:** the first version of the model's planted fault changed only the resistor pattern of the layout (R3 of five units). `signoff extract` refused the layout because it no longer matched the schematic, so the fault could not run.
+- **Cause:** extraction compares layout and schematic first.
+- **Fix:** the patch changes both views alike, as a slip in the sizing would, so LVS passes and only the model's designed counts disagree with the circuit.
+- **Run:** `signoff sim signoff/agref.toml model --corner tt` on a patched copy, model_agreement 227931 uV.

@@ -8,5 +8,5 @@
 | noise_parts.txt | a noise bench's device list with known shares, typed in |
 | skewed_pair.patch | the input pair skewed 10 % for the start-up review of `make review` |
 | tar_small.json | a small Yosys JSON netlist of agref_tar with six cells, typed in |
-| tar_cells.spice | the kit's `.subckt` lines of those cells, in the kit's port order |
+| tar_cells.spice | `.subckt` lines of those cells in the kit's port order, typed in |
 | tar_small.spice | the subcircuit that `agref/tar_spice.py` must write from the two files above |
