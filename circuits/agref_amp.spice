@@ -25,9 +25,10 @@ xrz ncc d1 vss rppd w=1u l=40u    $ 10.4k
 
 * ANTI-WINDUP
 * A dip deep enough to leave d1 near 0 V lets M7 run vref past 1.3 V when the
-* supply returns. The clamp pulls d1 up once vref leads it by a threshold and
-* is off at the regulated 0.27 V. Small, because its leakage reaches the offset.
-xmclamp d1 d1 vref vref sg13_hv_pmos w=2u l=1u
+* supply returns. The clamp's base-emitter diode pulls d1 up once vref leads it
+* by a VBE, and is off at the regulated 0.27 V. A PMOS diode clamped as well
+* but slowed the solver fivefold during start-up.
+xqclamp vref vref d1 vss npn13G2 Nx=1 selft=0    $ one unit, picoamperes at 0.27 V
 
 * WIRE LOADS
 xwd1 d1 vss cparasitic c=20f

@@ -52,28 +52,28 @@ def vref_temperature(runs):
 
 # NOISE AND SUPPLY REJECTION
 
-def noise(runs):
+def against_frequency(runs, bench, table, scale, limit, ylabel, name, logarithmic):
     fig, axis = figure()
     for corner in CORNERS:
-        frequency, density = read_one_vector(run_file(runs, "noise", corner, "noise_spectrum.dat"), "onoise")
-        axis.loglog(frequency, density * 1e9, color=COLOURS[corner], label=corner)
-    axis.plot([1e4], [400], "kv", label="limit at 10 kHz")
+        frequency, value = read_one_vector(run_file(runs, bench, corner, table), bench)
+        axis.semilogx(frequency, scale(value), color=COLOURS[corner], label=corner)
+    axis.plot([1e4], [limit], "kv" if logarithmic else "k^", label="limit at 10 kHz")
+    if logarithmic:
+        axis.set_yscale("log")
     axis.set_xlabel("Frequency (Hz)")
-    axis.set_ylabel("Output noise (nV/rtHz)")
+    axis.set_ylabel(ylabel)
     axis.legend(fontsize=7)
-    save(fig, "noise.png")
+    save(fig, name)
+
+
+def noise(runs):
+    against_frequency(runs, "noise", "noise_spectrum.dat", lambda density: density * 1e9, 400,
+                      "Output noise (nV/rtHz)", "noise.png", True)
 
 
 def psrr(runs):
-    fig, axis = figure()
-    for corner in CORNERS:
-        frequency, gain_db = read_one_vector(run_file(runs, "psrr", corner, "psrr.dat"), "vdb")
-        axis.semilogx(frequency, -gain_db, color=COLOURS[corner], label=corner)
-    axis.plot([1e4], [40], "k^", label="limit at 10 kHz")
-    axis.set_xlabel("Frequency (Hz)")
-    axis.set_ylabel("Supply rejection (dB)")
-    axis.legend(fontsize=7)
-    save(fig, "psrr.png")
+    against_frequency(runs, "psrr", "psrr.dat", lambda gain_db: -gain_db, 40,
+                      "Supply rejection (dB)", "psrr.png", False)
 
 
 # LOOP GAIN
