@@ -23,13 +23,6 @@ xm7c vref pcas nout vdd sg13_hv_pmos w=88u l=1u ng=44
 xcc vref ncc cap_cmim w=43.2u l=43.2u    $ 2.8 pF
 xrz ncc d1 vss rppd w=1u l=40u    $ 10.4k
 
-* ANTI-WINDUP
-* A dip deep enough to leave d1 near 0 V lets M7 run vref past 1.3 V when the
-* supply returns. The clamp's base-emitter diode pulls d1 up once vref leads it
-* by a VBE, and is off at the regulated 0.27 V. A PMOS diode clamped as well
-* but slowed the solver fivefold during start-up.
-xqclamp vref vref d1 vss npn13G2 Nx=1 selft=0    $ one unit, picoamperes at 0.27 V
-
 * WIRE LOADS
 xwd1 d1 vss cparasitic c=20f
 xwnout nout vss cparasitic c=20f

@@ -97,14 +97,14 @@ is planned and no result exists.
        pull-up, with a second 0.3 uA pull-up switched out for hysteresis.
      - slowramp at tt: 1.2000 V. Mismatch samples and the corners are in
        the README's table. The skewed input pair at slow_cold and
-       fast_hot is not run yet.
+       fast_hot: see R14.
    * - R9
      - Selecting vref through 100k into 50 pF starves M6 at slow_cold and
        the phase margin drops to 20 to 30 deg.
      - medium
      - Riso is 300k on the vref path and M6 keeps about 25 uA.
      - testpad selects vref at every corner (pad within 3 uV of vref at
-       tt). M6's least current during that selection is not printed yet.
+       tt). M6's least current during that selection: see R14.
    * - R10
      - The vb pole lags by beta_neg/beta times a lone pole and eats 5 to
        10 deg of margin.
@@ -113,7 +113,7 @@ is planned and no result exists.
        2.2 f_u. The input devices are 1.9 pF a gate, so the vb pole sits
        near 14 f_u and its lag is in the measured margin.
      - loop on the schematic: 66.9 deg at tt, 66.4 at slow_cold, 66.0 at
-       fast_hot. On the extracted core: not run yet (not drawn).
+       fast_hot. On the extracted core: see R12.
    * - S1
      - settle runs at -40 and 85 C, but a reference that never starts
        holds still and passes a settling-time row.
