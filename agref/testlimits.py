@@ -144,6 +144,11 @@ def table(result, source):
             f"| {NAMES[quantity]} | {limit.nominal_v:.4f} | {limit.sigma_v * 1e3:.2f} "
             f"| {limit.expected_low_v:.4f} to {limit.expected_high_v:.4f} | {limit.slope_v_per_c * 1e3:+.3f} "
             f"| {limit.guard_v * 1e3:.2f} | {limit.low_v:.4f} | {limit.high_v:.4f} |")
+    vref = result["vref"]
+    above = (vref.high_v - (vref.expected_high_v - SIGMAS * vref.sigma_v)) / vref.sigma_v
+    below = ((vref.expected_low_v + SIGMAS * vref.sigma_v) - vref.low_v) / vref.sigma_v
+    lines += ["", f"The vref window leaves {above:.1f} sigma above the highest corner and {below:.1f} sigma "
+              "below the lowest, at the test temperature."]
     return "\n".join(lines) + "\n"
 
 

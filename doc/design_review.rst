@@ -51,7 +51,11 @@ is planned and no result exists.
        Q3 is 16 units. The drawn core must keep one instance a unit.
      - npn_mismatch with 3 samples: VBE(Q1) - VBE(Q2) of single units
        moves from -2.4 to +5.5 mV. tc with 20 samples: worst 51.6 ppm/C.
-       startup with 30 samples: sigma(vref) 8.9 mV.
+       startup with 30 samples: sigma(vref) 8.9 mV. Extracted core
+       (``signoff run`` at commit d3db6d5): tc worst 41.1 ppm/C over 20
+       samples, sigma(vref) 7.98 mV over 30, and the model predicts 7.63 mV
+       from the sigma of IS of 200 npn units, of the resistance of 200 rppd
+       units and of the amplifier's offset over 20 seeds (model bench).
    * - R4
      - Selecting va through 100k draws more than va can give (0.34 I), the
        core stops and vbg follows the pad.
@@ -60,7 +64,7 @@ is planned and no result exists.
        only raises the PTAT current.
      - testpad at tt: pad within 0.3 uV of vc2 after 200 us. Over the
        first 50 us of a VBE selection, vref stays above 1.200 V from a pad
-       at 0 V and above 1.141 V from a pad at vref, |va - vb| under 6.2 mV.
+       at 0 V and above 1.141 V from a pad at vref, va - vb under 6.2 mV in magnitude.
        The core never stops.
    * - R5
      - Q3 on the mirror input sees 2.0 to 3.0 V of VCE, above the npn's
@@ -169,8 +173,8 @@ is planned and no result exists.
        Start-up overshoot at release.
      - startup peak 1.244 V worst (slow_cold, -40 C), 1.218 V over 30 samples
        at tt. slowramp peak 1.267 V worst (slow_cold), 1.305 V over 10
-       samples at tt (tt sample 4), which leaves 15 mV. A supply dip and
-       return is not run yet (see C1).
+       samples at tt (tt sample 4), which leaves 15 mV. The supply dip and
+       return: see C1.
    * - R14
      - Three review runs were not made (R8's skewed pair, R9's M6 current,
        R10 on the extracted core). The specification's own measurement of
@@ -203,9 +207,12 @@ is planned and no result exists.
      - slowramp peak 1.267 V at slow_cold. dip (extracted core): at 1.7 V
        vref stays within 1.192 to 1.208 V at every corner (row
        shallow_dip_peak). After the 0.8 V dip the peak is 1.203 / 1.246 /
-       1.3206 V at tt / slow_cold / fast_hot, so deep_dip_peak misses by
-       0.6 mV at fast_hot, where the core keeps running at 0.8 V and the loop
-       winds up during the dip. It stands in signoff/pending.
+       1.3204 V at tt / slow_cold / fast_hot, so deep_dip_peak misses by
+       0.4 mV at fast_hot, where the core keeps running at 0.8 V and the loop
+       winds up during the dip. Three attempts are recorded in Design
+       failures, Overshoot after a deep supply dip. An anti-windup clamp from
+       vref to d1 met the row (1.218 V) but slowed testpad past the CI time,
+       so it is left out and the row stands in signoff/pending.
    * - C2
      - With d1 shorted to d2, M6 is not at M4's current density (M4 30u/10u
        at 20 uA, M6 10u/2u at 25 uA), so M7 less M6 is 22 to 35 uA, not the

@@ -71,7 +71,7 @@ def need(figures, name, where):
 
 def number(value, unit=""):
     if unit == "V":
-        return f"{value:.4f}"
+        return f"{value:.4f}" if abs(value) >= 0.1 else f"{value:.5f}"
     return f"{value:.4g}" if abs(value) >= 1e-3 or value == 0 else f"{value:.2g}"
 
 
@@ -87,7 +87,7 @@ def limit_text(row):
         text += f", {row.get('statistic', 'every one of')} {row['samples']} samples"
     if "at" in row:
         text += ", at " + " and ".join(f"{value:g}" for value in row["at"]["temp"]) + " C"
-    if "corners" in row and "samples" not in row:
+    if "corners" in row and "samples" not in row and not row["figure"].startswith("tar_"):
         text += ", at " + " and ".join(row["corners"])
     return text
 
@@ -157,8 +157,9 @@ def model_section(runs):
             ("Model sigma under mismatch (mV)", "sigma_mv")]
     rows += [(f"Error term: {name[len('budget_'):-len('_uv')].replace('_', ' ')} (uV)", name) for name in terms]
     for label, name in rows:
-        lines.append(f"| {label} | " + " | ".join(number(need(figures[c], name, f"model at {c}")) for c in CORNERS)
-                     + " |")
+        unit = "V" if label.endswith("(V)") else ""
+        lines.append(f"| {label} | " + " | ".join(number(need(figures[c], name, f"model at {c}"), unit)
+                                                 for c in CORNERS) + " |")
     return "\n".join(lines)
 
 

@@ -61,7 +61,7 @@ Every figure is from ngspice at transistor level with the drawn core's extracted
 
 ![vref against temperature at the three corners, extracted core and model](vref_temperature.png)
 
-The model predicts the output from block runs at the same corner and is held to the extracted circuit within 2 mV (model_agreement). The error terms at each corner's own temperature are listed below as the output with every term less the output without that one.
+The model predicts the output from block runs at the same corner and is held to the extracted circuit within 2 mV (model_agreement). The error terms at each corner's own temperature are listed below as the output with every term less the output without that one. The resistor term is zero at tt because the model refers the resistors to 27 C. The amplifier's offset and the base currents drawn from vc2 are the largest terms, of opposite sign.
 
 {{model}}
 
@@ -86,6 +86,8 @@ The model predicts the output from block runs at the same corner and is held to 
 ![vref during a 10 us supply ramp at both temperature ends of each corner](startup.png)
 
 {{supply}}
+
+The crossing runs of `make crossings` (Crossing runs, supply current) gave 130.5 uA at ff, 85 C and 3.0 V, with the same circuits.
 
 ## Test access
 

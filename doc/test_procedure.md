@@ -12,7 +12,7 @@ The tester reaches three internal voltages of agref through the test pad atest: 
 | atest | high-impedance voltmeter, at most 50 pF with the probe |
 | sclk, sdi, sload, rst_n | vddl-level drive, 1 MHz shift clock |
 
-The pad limits below assume the die temperature named here. VBE moves by about -1.7 mV/C, so a handler that cannot hold 2 C needs the guard band recomputed with `agref/testlimits.py`.
+The pad limits below assume the die temperature named here. VBE moves by about -1.6 mV/C, so a handler that cannot hold 2 C needs the guard band recomputed with `agref/testlimits.py`.
 
 ## Frames
 
@@ -45,6 +45,6 @@ The limits come from the model of errors and noise at 27 C, with the parameters 
 - The expected range of each source is its spread over the three process corners at 27 C, widened by four sigma of mismatch at the typical corner. The sigma of VBE and vref is the model's. The sigma of PTAT comes from the model bench's 20 fixed-seed samples of the bias block, because the model does not describe that block.
 - The guard band is the pad's own error budget (1 mV, the vbe_at_pad limit) plus the source's temperature slope times the 2 C temperature tolerance.
 - VBE and PTAT screen for a broken core, so their limits are the expected range widened by the guard band.
-- vref must stay within 1.164 to 1.236 V at every temperature. Its window is that range narrowed by the guard band and by the largest rise and fall of vref from 27 C over -40 to 85 C in the model at any corner. A part inside the window at 27 C stays inside the range over temperature unless its own temperature coefficient is far from the design's.
+- vref must stay within 1.164 to 1.236 V at every temperature. Its window is that range narrowed by the guard band and by the largest rise and fall of vref from 27 C over -40 to 85 C in the model at any corner. The window leaves about 3.6 sigma of mismatch beyond the extreme process corners on each side, so a small share of parts in the far tails fails the test.
 
-The window for vref does not cover a part whose temperature coefficient alone spends the range, because a single-temperature test cannot see it. The tc_box_mismatch row shows at most 41 ppm/C over 20 samples (about 6 mV over the range), which the window's margin covers.
+A part whose own temperature coefficient is far from the design's can leave the output range at a temperature end while it passes at 27 C, because a test at one temperature cannot see its slope. The tc_box_mismatch row (at most 41 ppm/C over 20 samples, about 6 mV from the lowest to the highest output over the range) bounds that case in simulation.
