@@ -93,7 +93,7 @@ Each entry is a failure met while building the first cut at transistor level, wi
 - **Cause:** at 85 C the core keeps conducting at 0.8 V of supply (vc2 at 0.44 V), so the detector never asks for a kick. The first stage saturates with d1 near 0 V during the dip and the loop winds up. At 0.8 V the detector's pull-ups barely conduct, so raising them cannot bring the kick back.
 - **Tried:** the restart pull-up raised from 0.3 to 0.6 uA gave 1.3204 V, because the kick still did not fire. The waveform then showed vref following the returning supply up through M7 while d1 was still at 0.3 V, so M6 stayed off until vref had passed 1.3 V.
 - **Tried:** an anti-windup clamp in agref_amp from vref to d1, which conducts once vref leads d1 by about a threshold and pulls d1 up, so M6 turns on during the return. It is off at the regulated 0.27 V. It met the row at fast_hot as a PMOS diode (4u/0.5u, 1.2165 V), an NMOS diode (4u/1u, 1.2194 V) and the base-emitter diode of one npn13G2 unit (1.2180 V). The PMOS diode's leakage at 85 C moved tc_box at fast_hot from 17.0 to 19.0 ppm/C. Every version slowed the solver: the first 20 us of testpad took 56 s against 12.5 s at fast_hot (PMOS 2u/1u) and 59 s against 23 s at slow_cold (npn). Whole testpad runs went on for over 25 minutes (PMOS, fast_hot), over 8 (NMOS, fast_hot) and over 14 (npn, slow_cold), against 3.5 minutes without a clamp, and were stopped.
-- **Not fixed:** the clamp is left out, because testpad at those lengths would take the sign-off run far past the CI time. The row stands in signoff/pending with its three attempts and 1.3206 V as its figure. A clamp that does not slow the solver, or a shorter testpad, is the way on.
+- **Not fixed:** the clamp is left out, because testpad at those lengths would take the sign-off run far past the CI time. The row stands in signoff/pending with its three attempts and 1.3204 V as its figure (the sign-off run after the register netlist was rewritten through Yosys). A clamp that does not slow the solver, or a shorter testpad, is the way on.
 - **Run:** `signoff sim signoff/agref.toml dip --corner fast_hot` and `signoff sim signoff/agref.toml testpad --corner fast_hot` on copies with each clamp, extracted core. The whole sign-off run with the npn clamp was stopped in testpad at slow_cold.
 
 ## Amplifier offset by a servo on vb
