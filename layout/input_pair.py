@@ -2,6 +2,8 @@ import sys
 
 import klayout.db as db
 
+from npn_array import via_boxes
+
 WIDTH = 320.0   # um, a device
 LENGTH = 2.0    # um
 FINGERS = 32    # a device, half of them in each row
@@ -70,22 +72,8 @@ class Painter:
         return shape
 
     def vias(self, layer, left, bottom, right, top, size=0.19, space=0.22, margin=0.06):
-        def count(extent, space):
-            return max(1, int((extent - 2 * margin + space) / (size + space) + 1e-9))
-
-        columns, rows = count(right - left, space), count(top - bottom, space)
-        if columns > 3 and rows > 3 and space < 0.29:
-            # Arrays over three by three take the wider space of V1.b1 and V2.b1.
-            space = 0.29
-            columns, rows = count(right - left, space), count(top - bottom, space)
-        pitch = size + space
-        x0 = snap((left + right - columns * pitch + space) / 2)
-        y0 = snap((bottom + top - rows * pitch + space) / 2)
-        for column in range(columns):
-            for row in range(rows):
-                x = x0 + column * pitch
-                y = y0 + row * pitch
-                self.box(layer, x, y, x + size, y + size)
+        for via in via_boxes(left, bottom, right, top, size=size, space=space, margin=margin):
+            self.box(layer, *via)
 
     def contacts(self, left, bottom, right, top, space=0.24, margin=0.07):
         self.vias("Cont", left, bottom, right, top, size=CONT, space=space, margin=margin)

@@ -59,18 +59,29 @@ def snap(value, grid=0.005):
     return round(value / grid) * grid
 
 
-def vias(cell, layer, left, bottom, right, top, size=0.19, space=0.22, margin=0.05):
-    """Fill a box with a centred via array, keeping margin to its edges."""
+def via_boxes(left, bottom, right, top, size=0.19, space=0.22, margin=0.05):
+    """A centred via array in a box, keeping margin to its edges."""
+    def count(extent, space):
+        return max(1, int((extent - 2 * margin + space) / (size + space) + 1e-9))
+
+    columns, rows = count(right - left, space), count(top - bottom, space)
+    if columns > 3 and rows > 3 and space < 0.29:
+        # Arrays over three by three take the wider space of V1.b1 and V2.b1.
+        space = 0.29
+        columns, rows = count(right - left, space), count(top - bottom, space)
     pitch = size + space
-    columns = max(1, int((right - left - 2 * margin + space) / pitch + 1e-9))
-    rows = max(1, int((top - bottom - 2 * margin + space) / pitch + 1e-9))
     x0 = snap((left + right - columns * pitch + space) / 2)
     y0 = snap((bottom + top - rows * pitch + space) / 2)
     for column in range(columns):
         for row in range(rows):
             x = x0 + column * pitch
             y = y0 + row * pitch
-            box(cell, layer, x, y, x + size, y + size)
+            yield x, y, x + size, y + size
+
+
+def vias(cell, layer, left, bottom, right, top, **options):
+    for via in via_boxes(left, bottom, right, top, **options):
+        box(cell, layer, *via)
 
 
 def unit_center(column, row, y0=0.0):

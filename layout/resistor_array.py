@@ -68,6 +68,11 @@ def _box(cell, layer, x1, y1, x2, y2):
     cell.shapes(layer).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
+def _pitched(middle, count):
+    start = middle - (count - 1) * CONT_PITCH / 2
+    return [start + index * CONT_PITCH for index in range(count)]
+
+
 def _unit_cell(layout, layers, length):
     # Same shapes as the kit's rppd PCell (w 2u, b 0), without its two texts
     cell = layout.create_cell("agref_rppd_unit")
@@ -262,18 +267,12 @@ def resistor_array(layout, unit_length=UNIT_LENGTH):
         _box(cell, layers["Activ"], *box)
         _box(cell, layers["Metal1"], *box)
     centre = RING_PSD + RING_ACTIV / 2
-    for yc in (centre, height - centre):
-        count = int((width - 2 * RING_PSD - 0.3) / CONT_PITCH)
-        start = width / 2 - (count - 1) * CONT_PITCH / 2
-        for i in range(count):
-            xc = start + i * CONT_PITCH
-            _box(cell, layers["Cont"], xc - CONT / 2, yc - CONT / 2, xc + CONT / 2, yc + CONT / 2)
-    for xc in (centre, width - centre):
-        count = int((height - 2 * ring - 0.3) / CONT_PITCH)
-        start = height / 2 - (count - 1) * CONT_PITCH / 2
-        for i in range(count):
-            yc = start + i * CONT_PITCH
-            _box(cell, layers["Cont"], xc - CONT / 2, yc - CONT / 2, xc + CONT / 2, yc + CONT / 2)
+    across = _pitched(width / 2, int((width - 2 * RING_PSD - 0.3) / CONT_PITCH))
+    up = _pitched(height / 2, int((height - 2 * ring - 0.3) / CONT_PITCH))
+    contacts = [(xc, yc) for yc in (centre, height - centre) for xc in across]
+    contacts += [(xc, yc) for xc in (centre, width - centre) for yc in up]
+    for xc, yc in contacts:
+        _box(cell, layers["Cont"], xc - CONT / 2, yc - CONT / 2, xc + CONT / 2, yc + CONT / 2)
 
     # vss strap to the ring, top and bottom
     sx = strap_x["vss"]
