@@ -8,6 +8,7 @@ from pathlib import Path
 BENCH = "rtl/agref_tar_tb.sv"
 RTL = "rtl/agref_tar.sv"
 GATES = "build/agref_tar.v"
+ROUTED = "build/flow/results/ihp-sg13g2/agref_tar/base/6_final.v"
 CELL_MODELS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 FIGURES = ("checks", "failures", "unknown_outputs")
 
@@ -60,13 +61,15 @@ def main():
                 if not path.is_file():
                     raise BenchError(f"{path} is missing")
 
-            # The gate netlist is remade from the RTL under test, so an edited
-            # RTL is never judged against a stale netlist
-            run(["make", "-s", GATES], log)
+            # Both netlists are remade from the RTL under test, so an edited
+            # RTL is never judged against a stale netlist. The routed one is
+            # the netlist that tar_flow times.
+            run(["make", "-s", GATES, ROUTED], log)
 
             results = {
                 "rtl": simulate("rtl", [BENCH, RTL], work, log),
                 "gates": simulate("gates", cells + [BENCH, GATES], work, log),
+                "routed": simulate("routed", cells + [BENCH, ROUTED], work, log),
             }
         except BenchError as error:
             print(f"tar_rtl: error: {error}", file=sys.stderr)

@@ -57,10 +57,9 @@ def main():
             raise FlowError("FLOW_HOME is not set")
 
         # FLOW
-        # The flow writes scratch files into its working directory, so it
-        # runs from build/flow rather than from its own tree
-        run(["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={root}/flow/config.mk",
-             "NUM_CORES=2", "finish"], logs / "flow.log", cwd=work)
+        # The routed netlist is a target of the project's Makefile, remade
+        # only when the RTL or the flow's configuration changed
+        run(["make", "-s", str((results / "6_final.v").relative_to(root))], logs / "flow_make.log", cwd=root)
         violations = route_violations(work / "logs" / "ihp-sg13g2" / "agref_tar" / "base" / "5_2_route.log")
 
         # TIMING, ONE CORNER AT A TIME
