@@ -4,9 +4,11 @@ export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff review crossings picture flow datasheet clean
+.PHONY: all check test signoff review crossings picture datasheet clean
 
-all: build/agref_tar.spice benches/testpad_frames.spice benches/reset_frames.spice build/layout/agref_core.gds build/layout/agref_core_extracted.spice flow
+FLOW_NETLIST := build/flow/results/ihp-sg13g2/agref_tar/base/6_final.v
+
+all: build/agref_tar.spice build/testpad_frames.spice build/reset_frames.spice build/layout/agref_core.gds build/layout/agref_core_extracted.spice $(FLOW_NETLIST)
 
 build/layout/agref_core.gds: layout/core.py layout/npn_array.py layout/resistor_array.py layout/input_pair.py
 	$(KLAYOUT_PYTHON) layout/core.py build/layout
@@ -22,16 +24,23 @@ build/agref_tar.v build/agref_tar.json &: rtl/agref_tar.sv rtl/synth.tcl
 build/agref_tar.spice: build/agref_tar.json agref/tar_spice.py
 	$(PYTHON) agref/tar_spice.py build/agref_tar.json build/agref_tar.spice
 
-benches/testpad_frames.spice: benches/register_frames.py
-	$(PYTHON) benches/register_frames.py > $@
+build/testpad_frames.spice: benches/register_frames.py
+	mkdir -p build
+	$(PYTHON) benches/register_frames.py $@
 
-benches/reset_frames.spice: benches/register_frames.py
-	$(PYTHON) benches/register_frames.py --reset > $@
+build/reset_frames.spice: benches/register_frames.py
+	mkdir -p build
+	$(PYTHON) benches/register_frames.py --reset $@
 
-# the register's OpenROAD flow and its timing at each Liberty corner, which
-# signoff runs as the tar_flow bench
-flow:
-	$(PYTHON) flow/run.py
+# The register's stock OpenROAD flow runs from build/flow, because it writes
+# scratch files into its working directory. signoff's tar_flow bench
+# (flow/run.py) times the routed netlist at each Liberty corner, and tar_rtl
+# simulates it beside the Yosys netlist.
+$(FLOW_NETLIST): rtl/agref_tar.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
+	mkdir -p build/flow
+	cd build/flow && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk NUM_CORES=2 finish > flow.log 2>&1 \
+	  || { tail -20 flow.log; exit 1; }
+	touch $@
 
 # the datasheet, its plots and the tester's limits in doc/ are committed; remake
 # them from a finished signoff run of the same commit

@@ -9,7 +9,7 @@ vsupl vsupl 0 {vddl}
 
 * REGISTER
 * Reset for the first microsecond, then left idle with every source off
-.include reset_frames.spice
+.include ../build/reset_frames.spice
 
 .control
 tran 0.1u 400u 0 0.1u
