@@ -21,12 +21,9 @@ class DatasheetError(RuntimeError):
 
 # INPUTS
 
-def spec_rows():
-    rows = []
-    for name in ("agref.limits.toml", "agref.toml"):
-        with open(ROOT / "signoff" / name, "rb") as handle:
-            rows += tomllib.load(handle).get("spec", [])
-    return rows
+def spec_rows(name):
+    with open(ROOT / "signoff" / name, "rb") as handle:
+        return tomllib.load(handle).get("spec", [])
 
 
 def read_values(runs):
@@ -126,23 +123,38 @@ def performance(rows, values, status):
     return "\n".join(lines)
 
 
-def summary(rows, values, status, run):
-    lines = [SUMMARY_START, "", f"| Row | Limit | Least | Greatest | Source | Status |", "|---|---|---|---|---|---|"]
+def with_unit(text, unit):
+    return f"{text} {unit}" if text and unit else text
+
+
+def summary_table(rows, values, status):
+    lines = ["| Row | Limit | Least | Greatest | Source | Status |", "|---|---|---|---|---|---|"]
     for row in rows:
-        if row.get("stretch") is None and row["name"] not in BINDING:
-            continue
         figures = [value for _, value in values.get(row["name"], [])]
         unit = row.get("unit", "")
         least, greatest = (number(min(figures), unit), number(max(figures), unit)) if figures else ("", "")
-        lines.append(f"| {row['name']} | {limit_text(row)} | {least} | {greatest} | {source(row)} "
-                     f"| {status.get(row['name'], 'not run')} |")
+        lines.append(f"| {row['name']} | {limit_text(row)} | {with_unit(least, unit)} | {with_unit(greatest, unit)} "
+                     f"| {source(row)} | {status.get(row['name'], 'not run')} |")
+    return lines
+
+
+def summary(specification, own, values, status, run):
+    lines = [SUMMARY_START, "", "Rows of the specification:", ""]
+    lines += summary_table(specification, values, status)
+    lines += ["", "The project's own rows:", ""]
+    lines += summary_table(own, values, status)
     lines += ["", f"Figures from {run}.", "", SUMMARY_END]
     return "\n".join(lines)
 
 
-BINDING = ("noise_10k", "tc_box", "tc_box_mismatch", "psrr_10k", "phase_margin", "settle", "supply_current",
-           "vbe_at_pad", "vout_typical", "vout_corners", "model_agreement", "tar_bench", "tar_bench_checks", "tar_reset",
-           "tar_route", "tar_setup_slow", "tar_setup_fast", "tar_hold_slow", "tar_hold_fast")
+def block_diagram():
+    readme = (ROOT / "README.md").read_text()
+    start = readme.find("## Block diagram")
+    fence = readme.find("```", start)
+    end = readme.find("```", fence + 3)
+    if start < 0 or fence < 0 or end < 0:
+        raise DatasheetError("README.md has no block diagram")
+    return readme[fence:end + 3]
 
 
 # SECTIONS
@@ -239,12 +251,13 @@ def main(argv=None):
     folder, run = Path(arguments[0]), arguments[1]
     runs = folder / "spec"
     try:
-        rows = spec_rows()
+        specification, own = spec_rows("agref.limits.toml"), spec_rows("agref.toml")
+        rows = specification + own
         values = read_values(runs)
         status = read_status(folder / "report.json")
-        table = summary(rows, values, status, run)
+        table = summary(specification, own, values, status, run)
         parts = {
-            "summary": table,
+            "block_diagram": block_diagram(),
             "performance": performance(rows, values, status) + f"\n\nFigures from {run}.",
             "model": model_section(runs) + "\n\n" + spread_text(runs, values),
             "noise": noise_section(runs),

@@ -2,8 +2,6 @@
 
 agref is a 1.2 V bandgap reference, hard IP on IHP SG13G2, for the synthesizer and the ADC of a 2.4 GHz transceiver. A Kuijk core of npn13G2 at a 1:8 emitter ratio sets the output, and a two-stage Miller amplifier with a nulling resistor in series with its Miller capacitor drives it directly. The output is untrimmed. A test multiplexer brings VBE, a PTAT voltage or the output to the test pad under a four-bit serial register on the 1.2 V logic supply.
 
-{{summary}}
-
 ## Pins
 
 | Pin | Direction | Description |
@@ -12,7 +10,7 @@ agref is a 1.2 V bandgap reference, hard IP on IHP SG13G2, for the synthesizer a
 | vddl | supply | 1.08 to 1.32 V logic supply of the test register |
 | vss | ground | substrate and analog ground |
 | vref | output | 1.2 V reference, 10 pF and the next stage's gate |
-| atest | output | test pad, pulled to vss while no source is selected |
+| atest | output | test pad, pulled to vss while no source is selected and held near VBE while the selection changes |
 | sclk | input | register clock, 20 ns period at least |
 | sdi | input | register data, shifted in on sclk rising while sload is low |
 | sload | input | high for one sclk rising edge copies the selection bits |
@@ -32,24 +30,7 @@ agref is a 1.2 V bandgap reference, hard IP on IHP SG13G2, for the synthesizer a
 
 ## Block diagram
 
-```
- vdd 3.0 to 3.6 V                                       vddl 1.2 V
-   |                                                      |
-   +-- agref_bias: Q3 (16 units at vc2, cascoded)          agref_tar (sg13g2_stdcell)
-   |     cascoded PMOS mirror -> pbias, pcas, vptat        sclk sdi sload rst_n -> en_vbe en_ptat en_vref, sdo
-   |                                                       |
-   +-- agref_startup: Qs (32 units at vc2) against         agref_tmux: level shifters vddl -> vdd,
-   |     0.3 + 0.6 uA pull-ups; pulls pbias and shorts     one TG and one Riso a source, pull-down
-   |     d1 to d2 until the core runs                      vc2 (200k), vptat (200k), vref (300k) -> atest
-   |
-   +-- agref_amp: cascoded 40 uA tail, NMOS mirror, M6,
-   |     cascoded M7, Cc 2.8 pF + Rz 10.4k
-   |                    | tail d1 d2
-   +-- agref_core (drawn): M1/M2 320u/2u, Ra Ra R3 R4 R5
-                 as 74 rppd units, Q1 (16 units), Q2 (128 units)
-                        |
-                       vref -> 10 pF and the next stage
-```
+{{block_diagram}}
 
 ## Performance
 
@@ -61,7 +42,17 @@ Every figure is from ngspice at transistor level with the drawn core's extracted
 
 ![vref against temperature at the three corners, extracted core and model](vref_temperature.png)
 
-The model predicts the output from block runs at the same corner and is held to the extracted circuit within 2 mV (model_agreement). The error terms at each corner's own temperature are listed below as the output with every term less the output without that one. The resistor term is zero at tt because the model refers the resistors to 27 C. The amplifier's offset and the base currents drawn from vc2 are the largest terms, of opposite sign.
+The model (`agref/model.py`) writes the core's equations with every error that moves the output: the amplifier's offset and finite gain, the base currents drawn from vc2 by Q3 and the start-up's detector, beta, and the resistors' temperature and current dependence. Its bench (`agref/model_bench.py`) takes the parameters from block runs on the same netlist at the same corner:
+
+| Block run | Parameters |
+|---|---|
+| one npn13G2 unit, VCB = 0, VBE swept at every 5 C | ic and ib against VBE and temperature |
+| one rppd unit at 10 and 30 uA, temperature swept | resistance against temperature and current |
+| the extracted core with the amplifier, bias, start-up and test multiplexer, va driven and vb swept through it | offset and DC gain at the output's own level, base currents from vc2, vptat, input-referred noise |
+| one unit of each device at its own current, .noise | unit noise densities at 10 kHz |
+| 200 npn and 200 rppd units, and the amplifier run in 20 seeds, with the kit's mismatch | sigma of IS, of a resistor unit and of the offset |
+
+The model is held to the extracted circuit within 2 mV (model_agreement). The error terms at each corner's own temperature are listed below as the output with every term less the output without that one. The resistor term is zero at tt because the model refers the resistors to 27 C. The amplifier's offset and the base currents drawn from vc2 are the largest terms, of opposite sign.
 
 {{model}}
 
@@ -91,7 +82,16 @@ The crossing runs of `make crossings` (Crossing runs, supply current) gave 130.5
 
 ## Test access
 
-The register holds four bits. Bits [1:0] select the pad source (00 none, 01 VBE at vc2, 10 PTAT, 11 vref) and bits [3:2] are only read back. The production test and its limits are in [agref production test](test_procedure.md) and [Test limits](test_limits.md).
+Four bits are shifted in on the rising edge of sclk with sload low, bit 3 first, and sdo is bit 3 of the shift register. A rising edge of sclk with sload high copies the select bits to the update register. rst_n clears both registers, so every source is off.
+
+| Bits [1:0] | Source at atest |
+|---|---|
+| 00 | none (pull-down on) |
+| 01 | VBE (vc2, the node of Q2) through 200 kOhm |
+| 10 | PTAT voltage (vptat) through 200 kOhm |
+| 11 | vref through 300 kOhm |
+
+Bits [3:2] are only read back. A source's switch closes 6 to 14 us after the load edge. Until then the pad is held at the VBE of a 32-unit replica, so a change of selection never charges the 50 pF from the core's own nodes. Every selection frame of the testpad bench holds vref within 1 % (select_vref_step). The production test and its limits are in [agref production test](test_procedure.md) and [Test limits](test_limits.md).
 
 {{register}}
 
@@ -99,4 +99,12 @@ The register holds four bits. Bits [1:0] select the pad source (00 none, 01 VBE 
 
 ![The drawn core](core_layout.png)
 
-The drawn core is 100 by 248 um. It holds the npn array as a 3x3 common centroid of 16-unit clusters in a ring of dummies, the 74 rppd units interdigitated with dummy ends and the input pair as a common-centroid quad in its own n-well. The amplifier, bias, start-up and test multiplexer are not drawn. They are simulated from their schematics with junction areas and estimated wire loads, and the register is placed and routed by the stock OpenROAD flow.
+`layout/core.py` draws agref_core with klayout.db from three parts and joins them in Metal4 channels with a Metal5 trunk for vb. The core measures 100 by 248 um. `make picture` remakes the picture above.
+
+| Part | Module | Contents |
+|---|---|---|
+| input pair (top) | layout/input_pair.py | M1 and M2 as a common-centroid quad of 16-finger halves in their own n-well on tail, dummy fingers, ptap ring |
+| npn array (middle) | layout/npn_array.py | 14 by 14 npn13G2 units from the kit's cell: a 3 by 3 centroid of 16-unit clusters (Q1 in the centre) inside a ring of dummies, each unit's ring contacted as a substrate tie |
+| resistors (bottom) | layout/resistor_array.py | 74 rppd units of 2 by 13.9 um in three interdigitated rows with dummy ends, Ra, Ra, R3 and R4 centred on the array |
+
+The core's own configuration, `signoff/core.toml`, holds it to zero DRC errors in the kit's full deck (its maximal rules, latch-up LU.b and the wide-metal spacing rules included), an LVS match and the core_error row. The extracted core keeps one npn13G2 instance for each unit, 144 active units and 52 dummies. The amplifier, bias, start-up and test multiplexer are not drawn. They are simulated from their schematics with junction areas and estimated wire loads, and the register is placed and routed by the stock OpenROAD flow.
