@@ -96,17 +96,17 @@ def temperature_label(temp_c):
 
 # NPN UNIT
 
-def npn_table(run):
+def npn_table(run, header=None, prefix=""):
     lines = [f"vbe b 0 0.6", "vmc b c 0", f"xq c b 0 0 {NPN_UNIT}", ".control"]
     start, stop, step = VBE_SWEEP_V
     for temp_c in TEMPS_C:
         lines += [f"option temp={temp_c}", f"dc vbe {start} {stop} {step}",
-                  f"wrdata npn_{temperature_label(temp_c)}.dat i(vmc) i(vbe)"]
-    run.simulate("npn_unit", "\n".join(lines + [".endc"]))
+                  f"wrdata {prefix}npn_{temperature_label(temp_c)}.dat i(vmc) i(vbe)"]
+    run.simulate(f"{prefix}npn_unit", "\n".join(lines + [".endc"]), header)
 
     ic, ib = [], []
     for temp_c in TEMPS_C:
-        vbe, currents = read_wrdata(run.folder / f"npn_{temperature_label(temp_c)}.dat")
+        vbe, currents = read_wrdata(run.folder / f"{prefix}npn_{temperature_label(temp_c)}.dat")
         collector = currents[:, 0]
         base = -currents[:, 1] - collector  # the source delivers ic + ib
         ic.append(collector.tolist())
@@ -116,7 +116,7 @@ def npn_table(run):
 
 # RPPD UNIT
 
-def rppd_table(run):
+def rppd_table(run, header=None, prefix=""):
     low, high = RPPD_CURRENTS_A
     body = f"""ilow 0 nlow {low}
 xlow nlow 0 0 {RPPD_UNIT}
@@ -124,38 +124,49 @@ ihigh 0 nhigh {high}
 xhigh nhigh 0 0 {RPPD_UNIT}
 .control
 dc temp {TEMPS_C[0]} {TEMPS_C[-1]} 5
-wrdata rppd.dat v(nlow) v(nhigh)
+wrdata {prefix}rppd.dat v(nlow) v(nhigh)
 .endc"""
-    run.simulate("rppd_unit", body)
-    temps, volts = read_wrdata(run.folder / "rppd.dat")
+    run.simulate(f"{prefix}rppd_unit", body, header)
+    temps, volts = read_wrdata(run.folder / f"{prefix}rppd.dat")
     if not np.allclose(temps, TEMPS_C):
-        raise BenchError("rppd.dat: temperatures differ from the sweep")
+        raise BenchError(f"{prefix}rppd.dat: temperatures differ from the sweep")
     return {"temps_c": TEMPS_C, "current_a": [low, high], "ohm": (volts / np.array([low, high])).tolist()}
+
+
+# CROSSED NPN AND RESISTOR CORNERS
+
+# The kit's npn and rppd corners vary apart, so the units are also run with
+# one at its worst and the other at its best. No MOS device takes part, so
+# the tables do not depend on the run's own corner.
+CROSSED = {"hbt_wcs_res_bcs": ("hbt_wcs", "res_bcs"), "hbt_bcs_res_wcs": ("hbt_bcs", "res_wcs")}
+
+
+def crossed_header(run, name, hbt, res):
+    text = run.header_text
+    for library, section in (("HBT", hbt), ("RES", res)):
+        text, count = re.subn(rf"^(\.lib\s+\S*corner{library}\.lib\s+)\w+$", rf"\g<1>{section}", text,
+                              flags=re.MULTILINE | re.IGNORECASE)
+        if count != 1:
+            raise BenchError(f"{run.header}: expected one corner{library}.lib section, found {count}")
+    path = run.folder / f"header_{name}.spice"
+    path.write_text(text)
+    return path
+
+
+def crossed_units(run):
+    tables = {}
+    for name, (hbt, res) in CROSSED.items():
+        header = crossed_header(run, name, hbt, res)
+        tables[name] = {"npn_unit": npn_table(run, header, f"{name}_"),
+                        "rppd_unit": rppd_table(run, header, f"{name}_")}
+    return tables
 
 
 # AMPLIFIER WITH ITS INPUTS FORCED
 
-AMPLIFIER_FIXTURE = """vsup vsup 0 {vdd}
-rsup vsup vdd 10
-vsupl vsupl 0 {vddl}
-rsupl vsupl vddl 10
-
-xcore vdd 0 vref va vb vc2 tail d1 d2 agref_core
-xamp vdd 0 vref tail d1 d2 pbias pcas agref_amp
-xbias vdd 0 vc2p pbias pcas vptat agref_bias
-xstartup vdd 0 vc2p pbias d1 d2 agref_startup
-xtmux vdd vddl 0 vc2p vptat vref 0 0 0 atest agref_tmux
-ctester atest 0 50p
-xcload vref 0 cap_cmim w=81.6u l=81.6u
-xnext vdd vref vdd vdd sg13_hv_pmos w=20u l=2u
-
-* INPUTS
-vload vc2 vc2p 0
-vva va 0 dc 0.6 ac 1
-vvb vb 0 dc 0.6
-.nodeset v(vref)=1.2 v(pbias)={vdd-1.1} v(pcas)={vdd-1.4}
-"""
-SWEEP_SPAN_V = 3e-3  # each side of va, four sigma of offset with margin
+FIXTURE = ROOT / "benches" / "model_fixture.spice"
+FORCED_INPUTS = "vva va 0 dc 0.6 ac 1\nvvb vb 0 dc 0.6"
+SWEEP_SPAN_V = 3e-3  # each side of va, with margin for the offset
 SWEEP_STEP_V = 30e-6
 GAIN_STEP_V = 0.02  # vref each side of its target for the gain
 
@@ -187,7 +198,7 @@ def amplifier_runs(run, params, corner_temp_c):
     points = {temp_c: model.operating_point(params, temp_c, errors=("beta", "resistor_tc"))
               for temp_c in BLOCK_TEMPS_C + [corner_temp_c]}
 
-    lines = [AMPLIFIER_FIXTURE, ".control"]
+    lines = [f".include {FIXTURE}", FORCED_INPUTS, ".control"]
     for index, temp_c in enumerate(BLOCK_TEMPS_C):
         lines += amplifier_sweep(index, temp_c, points[temp_c])
     lines += amplifier_sweep("corner", corner_temp_c, points[corner_temp_c])
@@ -202,21 +213,55 @@ def amplifier_runs(run, params, corner_temp_c):
                                               for key in ("offset_v", "vref_v", "gain")}}
     load = {"temps_c": BLOCK_TEMPS_C, "current_a": [point["load_a"] for point in found]}
     extra = {"vptat_v": [point["vptat_v"] for point in found], "vptat_corner_v": corner["vptat_v"],
-             "amplifier_in_v": need(values, "amplifier_in", "amplifier")}
+             "gain_corner": corner["gain"], "amplifier_in_v": need(values, "amplifier_in", "amplifier")}
     return amplifier, load, extra
 
 
-def offset_sigma(run, params, corner_temp_c):
+# CLOSED-LOOP SAMPLES
+
+# The fixture without its forced inputs is the whole reference in its loop, so
+# Q1's area and the Ra units reach vptat and vref as in the part.
+SAMPLE_FIGURES = ("vr3", "offset", "vptat", "vc2", "vref")
+LEAST_VR3_V = 0.02  # far below the running core's 40 to 60 mV, far above a stalled one
+
+
+def sample_deck(point, temp_c):
+    lines = [f".include {FIXTURE}",
+             f".nodeset v(va)={point.va:.6g} v(vb)={point.vb:.6g} v(vc2)={point.vc2:.6g}",
+             ".control", f"option temp={temp_c:g}", "op",
+             "let sample_vr3 = v(vb) - v(vc2)",
+             "let sample_offset = v(va) - v(vb)",
+             "let sample_vptat = v(vptat)",
+             "let sample_vc2 = v(vc2)",
+             "let sample_vref = v(vref)",
+             "print " + " ".join(f"sample_{name}" for name in SAMPLE_FIGURES),
+             ".endc"]
+    return "\n".join(lines)
+
+
+def sample_offset(values, point, gain):
+    """Offset at the fixture's output level from the closed loop's input difference.
+
+    In the loop va - vb also carries the output's distance from that level over
+    the gain, which is taken off so that the figure matches the fixture's.
+    """
+    return values["offset"] - (values["vref"] - point.vref) / gain
+
+
+def mismatch_samples(run, params, corner_temp_c, gain):
     point = model.operating_point(params, corner_temp_c)
-    samples = []
+    body = sample_deck(point, corner_temp_c)
+    samples = {f"{name}_v": [] for name in SAMPLE_FIGURES if name != "vr3"}
     for seed in range(1, OFFSET_SAMPLES + 1):
-        name = f"offset_seed{seed}"
-        lines = [AMPLIFIER_FIXTURE, ".control"] + amplifier_sweep(0, corner_temp_c, point) + [".endc"]
-        values = run.simulate(name, "\n".join(lines), run.mismatch_header(seed))
-        samples.append(crossing(values, 0, point, name))
-    offsets = [sample["offset_v"] for sample in samples]
-    vptat = [sample["vptat_v"] for sample in samples]
-    return float(np.std(offsets, ddof=1)), {"offset_v": offsets, "vptat_v": vptat}
+        name = f"sample_seed{seed}"
+        printed_values = run.simulate(name, body, run.mismatch_header(seed))
+        values = {figure: need(printed_values, f"sample_{figure}", name) for figure in SAMPLE_FIGURES}
+        if values["vr3"] < LEAST_VR3_V:
+            raise BenchError(f"run {name}: {values['vr3'] * 1e3:.3g} mV across R3, the core is not running")
+        samples["offset_v"].append(sample_offset(values, point, gain))
+        for figure in ("vptat", "vc2", "vref"):
+            samples[f"{figure}_v"].append(values[figure])
+    return float(np.std(samples["offset_v"], ddof=1)), samples
 
 
 # UNIT NOISE AND MISMATCH
@@ -311,11 +356,12 @@ def collect(run, corner, corner_temp_c):
     npn_noise, rppd_noise = unit_noise(run, params, data["vc2_load"], corner_temp_c)
     data["noise"] = {"freq_hz": NOISE_HZ, "amplifier_in_v": extra["amplifier_in_v"],
                      "npn_unit_v": npn_noise, "rppd_unit_v": rppd_noise}
-    sigma_offset, samples = offset_sigma(run, params, corner_temp_c)
+    sigma_offset, samples = mismatch_samples(run, params, corner_temp_c, extra["gain_corner"])
     data["mismatch"] = dict(unit_mismatch(run, params, corner_temp_c), offset_v=sigma_offset)
     data["vptat"] = {"temps_c": BLOCK_TEMPS_C, "volts": extra["vptat_v"]}
     data["vptat"]["corner_v"] = extra["vptat_corner_v"]
     data["samples"] = samples
+    data["crossed"] = crossed_units(run)
     return data
 
 
