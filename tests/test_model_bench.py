@@ -112,3 +112,84 @@ def test_main_needs_signoff_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model_bench.main() == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().out
+
+
+# FIXTURE FRAGMENT
+
+def instances(text):
+    return {line.split()[0]: line.split()[1:] for line in text.splitlines() if line[:1].lower() == "x"}
+
+
+def test_fixture_wires_the_blocks_as_the_top_cell():
+    top = (model_bench.ROOT / "circuits" / "agref.spice").read_text()
+    fixture = instances(model_bench.FIXTURE.read_text())
+    held_low = {"vss": "0", "en_vbe": "0", "en_ptat": "0", "en_vref": "0"}
+    for name, words in instances(top).items():
+        if name == "xtar":
+            continue
+        # Q3 and the start-up's detector sit behind vload
+        moved = {"vc2": "vc2p"} if name in ("xbias", "xstartup", "xtmux") else {}
+        assert fixture[name] == [moved.get(word, held_low.get(word, word)) for word in words]
+    assert "xtar" not in fixture
+
+
+def test_only_the_amplifier_runs_force_the_inputs():
+    point = SimpleNamespace(va=0.653, vb=0.6529, vc2=0.598, vref=1.1995)
+    deck = model_bench.sample_deck(point, 27.0)
+    assert f".include {model_bench.FIXTURE}" in deck.splitlines()
+    assert "vva" not in deck and "vvb" not in deck
+    assert "vva va 0" in model_bench.FORCED_INPUTS and "vvb vb 0" in model_bench.FORCED_INPUTS
+
+
+# CLOSED-LOOP SAMPLES
+
+def test_sample_offset_takes_off_the_output_error():
+    point = SimpleNamespace(vref=1.2)
+    # 14 mV low over a gain of 2000 is 7 uV more input difference than at 1.2 V
+    low = {"offset": 5.0e-4, "vref": 1.186}
+    high = {"offset": 5.0e-4, "vref": 1.214}
+    assert model_bench.sample_offset(low, point, 2000.0) == pytest.approx(5.07e-4, abs=1e-12)
+    assert model_bench.sample_offset(high, point, 2000.0) == pytest.approx(4.93e-4, abs=1e-12)
+
+
+def test_samples_refuse_a_stalled_core(run, monkeypatch):
+    point = SimpleNamespace(va=0.65, vb=0.65, vc2=0.6, vref=1.2)
+    monkeypatch.setattr(model_bench.model, "operating_point", lambda params, temp_c: point)
+    printed = {"sample_vr3": 0.001, "sample_offset": 0.0, "sample_vptat": 0.0, "sample_vc2": 0.6,
+               "sample_vref": 0.0}
+    monkeypatch.setattr(run, "simulate", lambda name, body, header=None: printed)
+    with pytest.raises(model_bench.BenchError, match="not running"):
+        model_bench.mismatch_samples(run, None, 27.0, 2000.0)
+
+
+def test_samples_collect_every_seed(run, monkeypatch):
+    point = SimpleNamespace(va=0.65, vb=0.65, vc2=0.6, vref=1.2)
+    monkeypatch.setattr(model_bench.model, "operating_point", lambda params, temp_c: point)
+    seeds = iter(range(model_bench.OFFSET_SAMPLES))
+
+    def simulate(name, body, header=None):
+        index = next(seeds)
+        return {"sample_vr3": 0.055, "sample_offset": 1e-4 * (index % 2), "sample_vptat": 0.25,
+                "sample_vc2": 0.6, "sample_vref": 1.2}
+
+    monkeypatch.setattr(run, "simulate", simulate)
+    sigma, samples = model_bench.mismatch_samples(run, None, 27.0, 2000.0)
+    assert len(samples["vptat_v"]) == model_bench.OFFSET_SAMPLES == 20
+    # ten at 0 and ten at 100 uV
+    assert sigma == pytest.approx(1e-4 * (20 / 19 / 4) ** 0.5, rel=1e-9)
+
+
+# CROSSED CORNERS
+
+def test_crossed_header_swaps_npn_and_resistor_only(run):
+    text = model_bench.crossed_header(run, "hbt_wcs_res_bcs", "hbt_wcs", "res_bcs").read_text()
+    assert "cornerHBT.lib hbt_wcs\n" in text and "cornerRES.lib res_bcs\n" in text
+    assert "hbt_typ" not in text and "res_typ" not in text
+    assert "cornerMOShv.lib mos_tt\n" in text and "cornerCAP.lib cap_typ\n" in text
+
+
+def test_crossed_header_needs_both_sections(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.replace(".lib /kit/models/cornerRES.lib res_typ\n", ""))
+    with pytest.raises(model_bench.BenchError, match="cornerRES"):
+        model_bench.crossed_header(model_bench.Run(tmp_path, header, header), "x", "hbt_wcs", "res_bcs")
