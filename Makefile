@@ -40,7 +40,8 @@ RUN ?= signoff run signoff/agref.toml at commit $(shell git rev-parse --short HE
 datasheet:
 	$(PYTHON) doc/make_plots.py build/signoff/agref/spec
 	$(PYTHON) doc/make_datasheet.py build/signoff/agref "$(RUN)"
-	$(PYTHON) -m agref.testlimits --source "$(RUN)" build/signoff/agref/spec/model/*/parameters.json > build/test_limits.md
+	$(PYTHON) -m agref.testlimits --source "$(RUN)" --startup build/signoff/agref/spec/startup \
+	  build/signoff/agref/spec/model/*/parameters.json > build/test_limits.md
 	mv build/test_limits.md doc/test_limits.md
 
 # the layout picture in doc/ is committed; remake it after a layout change
