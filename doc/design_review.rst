@@ -55,7 +55,8 @@ is planned and no result exists.
        (``signoff run`` at commit d3db6d5): tc worst 41.1 ppm/C over 20
        samples, sigma(vref) 7.98 mV over 30, and the model predicts 7.63 mV
        from the sigma of IS of 200 npn units, of the resistance of 200 rppd
-       units and of the amplifier's offset over 20 seeds (model bench).
+       units and of the amplifier's offset over 20 seeds (model bench). The
+       seeds are closed-loop runs of the whole circuit since commit 2c837c8.
    * - R4
      - Selecting va through 100k draws more than va can give (0.34 I), the
        core stops and vbg follows the pad.

@@ -50,7 +50,9 @@ The model (`agref/model.py`) writes the core's equations with every error that m
 | one rppd unit at 10 and 30 uA, temperature swept | resistance against temperature and current |
 | the extracted core with the amplifier, bias, start-up and test multiplexer, va driven and vb swept through it | offset and DC gain at the output's own level, base currents from vc2, vptat, input-referred noise |
 | one unit of each device at its own current, .noise | unit noise densities at 10 kHz |
-| 200 npn and 200 rppd units, and the amplifier run in 20 seeds, with the kit's mismatch | sigma of IS, of a resistor unit and of the offset |
+| 200 npn and 200 rppd units with the kit's mismatch | sigma of IS and of a resistor unit |
+| the whole circuit with its loop closed, 20 fixed seeds | sigma of the amplifier's offset, of vptat, vc2 and vref |
+| one npn13G2 and one rppd unit at the crossed corners (hbt wcs with res bcs, and the reverse) | the tester's expected ranges |
 
 The model is held to the extracted circuit within 2 mV (model_agreement). The error terms at each corner's own temperature are listed below as the output with every term less the output without that one. The resistor term is zero at tt because the model refers the resistors to 27 C. The amplifier's offset and the base currents drawn from vc2 are the largest terms, of opposite sign.
 
