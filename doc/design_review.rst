@@ -99,7 +99,7 @@ is planned and no result exists.
      - high
      - The start-up clamps d1 and pulls pbias, and releases on its own
        npn at vc2 (32 units, 2.5 uA when running) against a 0.3 uA
-       pull-up, with a second 0.3 uA pull-up switched out for hysteresis.
+       pull-up, with a second pull-up of 0.6 uA switched out for hysteresis.
      - slowramp at tt: 1.2000 V. Mismatch samples and the corners are in
        the README's table. The skewed input pair at slow_cold and
        fast_hot: see R14.
@@ -234,3 +234,67 @@ is planned and no result exists.
      - low
      - The project's documents give the new sizes (20 uA, 640 um2).
      - README and circuits/agref_core.spice.
+   * - R18
+     - The pad reaches its nodes through 200 and 300 kOhm, so a 100 MOhm
+       meter reads vref 3.6 mV low, and the benches loaded the pad with
+       50 pF alone.
+     - medium
+     - The test procedure names the meter (at least 1 GOhm known within
+       5 %, at most 50 pA of leakage, 0.01 % of reading plus 50 uV), the
+       tester corrects each reading for the divider of Riso and the meter,
+       and the guard band counts what is left. testpad loads the pad with
+       1 GOhm beside the 50 pF.
+     - testpad at every corner with the meter: vref at the pad 366 / 403 /
+       331 uV from vref, VBE 122 / 156 / 92 uV (``signoff sim`` at tt /
+       slow_cold / fast_hot, extracted core, before the sign-off run).
+   * - R19
+     - The vref window assumed that a part's error at 27 C holds at every
+       temperature, the expected ranges took three tied corners, no
+       supply-current limit was given, and the limit tests rebuilt their
+       answers with the code under test.
+     - medium
+     - Limits at -40, 27 and 85 C with the PTAT share of the mismatch
+       scaled by absolute temperature, crossed npn and resistor corners from
+       block runs, a supply-current limit, and typed known answers in
+       tests/test_testlimits.py. A doubled sigma, vref's sigma used for VBE
+       and the two temperature ends swapped were each tried on a scratch
+       copy and each made a test fail.
+     - tests/test_testlimits.py in every CI run. doc/test_limits.md from the
+       sign-off run: the crossed corners leave the vref window 2.0 sigma
+       above the highest corner and 1.8 sigma below the lowest, a yield cost
+       that the window takes so that no passing part leaves 1.164 to
+       1.236 V at either end.
+   * - R20
+     - The benches simulated Yosys's netlist while the flow synthesised,
+       placed and timed a netlist of its own.
+     - medium
+     - tar_rtl runs the routed netlist (6_final.v) through the same
+       self-checking bench and reset test as the RTL and Yosys's netlist.
+       The flow is a file target of the Makefile, remade only when the RTL
+       or the flow's files change.
+     - tar_rtl: 2384 checks on each of the three netlists, no failure, no
+       unknown output after reset (``python3 benches/tar_rtl.py``).
+   * - R21
+     - The summary table kept its own list of rows and left out
+       startup_slow_ramp, and results, pins and the block diagram stood in
+       three places that had drifted.
+     - low
+     - doc/make_datasheet.py takes every row from signoff/agref.limits.toml
+       and signoff/agref.toml, with units. The README keeps the block diagram
+       and the summary, the datasheet holds the pins, the per-corner results
+       and a copy of the diagram that its generator takes from the README.
+       The startup bench prints when vref enters its band from the ramp's
+       start and the supply at that moment.
+     - ``make datasheet`` after the sign-off run.
+   * - T1
+     - Selecting VBE while the pad held vref pulled vref to 1.142 V at tt
+       (1.126 V at fast_hot). Emptying the pad first was not enough: a VBE
+       selection from a pad at 0 V lifted vref 5.3 %, which testpad had not
+       read because it took only vref's minimum.
+     - high
+     - Each switch closes 6 to 14 us after its enable, and until then the pad
+       is held at the VBE of a 32-unit replica. Row select_vref_step on every
+       selection frame of testpad. See Design failures, vref moved by a
+       change of test selection.
+     - testpad, largest departure over the four frames 0.60 / 0.55 / 0.67 %
+       at tt / slow_cold / fast_hot.
