@@ -32,12 +32,19 @@ class TcResult:
 @dataclass(frozen=True)
 class LoopFit:
     f_u_mhz: float
-    p2_ratio: float  # lowest pole above f_u, over f_u
-    z_ratio: float  # lowest zero above f_u, over f_u, in magnitude
-    z_lhp: int  # 1 when that zero lies in the left half plane
-    fit_poles: int
-    fit_zeros: int
-    fit_error_pct: float
+    p2_ratio: float  # lowest pole above f_u, over f_u, least over the accepted orders
+    z_ratio: float  # lowest zero above f_u, over f_u, in magnitude, least over the accepted orders
+    z_lhp: int  # 1 when that zero lies in the left half plane in every accepted order
+    fit_orders: int  # orders within the error bound
+    fit_lowest_order: int  # poles of the lowest of them
+    fit_error_pct: float  # largest error of the accepted orders
+
+
+@dataclass(frozen=True)
+class OrderFit:
+    poles: tuple  # roots over f_u
+    zeros: tuple
+    error: float
 
 
 @dataclass(frozen=True)
@@ -220,7 +227,7 @@ FIT_TOLERANCE = 0.01  # largest relative error of an accepted fit
 FIT_DECADES = 2.0  # band on each side of f_u
 FIT_MOST_POLES = 8
 FIT_LEAST_POINTS = 20
-DOUBLET = 0.05  # a pole and a zero closer than this, relative, cancel
+DOUBLET = 0.2  # a pole and a zero this close, relative to the pole, are set aside
 
 
 def unity_crossing(frequency, loop):
@@ -273,24 +280,50 @@ def _rational_fit(s, response, zeros, poles, iterations=40):
     return np.roots(denominator_coefficients[::-1]), np.roots(numerator[::-1]), error
 
 
-def _without_doublets(poles, zeros):
-    poles = list(poles)
-    zeros = list(zeros)
+def without_doublets(poles, zeros, doublet=DOUBLET):
+    """Poles and zeros left once each zero within doublet of a pole, relative to that pole, is set aside with it."""
+    poles = sorted(poles, key=abs)
+    zeros = sorted(zeros, key=abs)
     for zero in list(zeros):
         if not poles:
             break
         nearest = min(poles, key=lambda pole: abs(pole - zero))
-        if abs(nearest - zero) < DOUBLET * abs(nearest):
+        if abs(nearest - zero) <= doublet * abs(nearest):
             poles.remove(nearest)
             zeros.remove(zero)
     return poles, zeros
 
 
-def fit_loop(frequency, loop, tolerance=FIT_TOLERANCE):
-    """Poles and zeros of the loop gain from a least-squares rational fit.
+def order_figures(fit):
+    """Lowest pole and lowest zero above f_u of one fit, once its doublets are set aside."""
+    poles, zeros = without_doublets(fit.poles, fit.zeros)
+    high_poles = [pole for pole in poles if abs(pole) > 1]
+    high_zeros = [zero for zero in zeros if abs(zero) > 1]
+    if not high_poles:
+        raise ValueError(f"the fit of {len(fit.poles)} poles has no pole above f_u")
+    if not high_zeros:
+        raise ValueError(f"the fit of {len(fit.poles)} poles has no zero above f_u")
+    return min(high_poles, key=abs), min(high_zeros, key=abs)
 
-    The fit covers FIT_DECADES on each side of f_u and takes the lowest order
-    whose largest relative error is within tolerance. Frequencies are scaled
+
+def least_over_orders(fits):
+    """Least p2 and zero ratios over the fits, and 1 when every fit's zero lies in the left half plane."""
+    if not fits:
+        raise ValueError("no fit to read poles and zeros from")
+    figures = [order_figures(fit) for fit in fits]
+    p2_ratio = min(abs(pole) for pole, _ in figures)
+    z_ratio = min(abs(zero) for _, zero in figures)
+    z_lhp = int(all(zero.real < 0 for _, zero in figures))
+    return float(p2_ratio), float(z_ratio), z_lhp
+
+
+def fit_loop(frequency, loop, tolerance=FIT_TOLERANCE):
+    """Poles and zeros of the loop gain from least-squares rational fits.
+
+    The fits cover FIT_DECADES on each side of f_u. Every order whose largest
+    relative error is within tolerance is kept, and the figures are the least
+    over them, so a row on them holds for each fit of that accuracy rather
+    than for where one order happens to place a root. Frequencies are scaled
     by f_u, so each root's magnitude is its ratio to f_u.
     """
     f_u, _ = unity_crossing(frequency, loop)
@@ -302,39 +335,29 @@ def fit_loop(frequency, loop, tolerance=FIT_TOLERANCE):
     s = 1j * frequency[band] / f_u
     response = np.asarray(loop)[band]
 
-    best = None
+    accepted = []
+    best_error = math.inf
     for poles in range(2, FIT_MOST_POLES + 1):
-        if 2 * (2 * poles) > 2 * s.size:
+        if 2 * poles > s.size:
             break
         pole_roots, zero_roots, error = _rational_fit(s, response, poles - 1, poles)
-        if best is None or error < best[2]:
-            best = (pole_roots, zero_roots, error)
+        best_error = min(best_error, error)
         if error <= tolerance:
-            break
-    pole_roots, zero_roots, error = best
-    if error > tolerance:
+            accepted.append(OrderFit(tuple(pole_roots), tuple(zero_roots), error))
+    if not accepted:
         raise ValueError(
             f"no rational fit of up to {FIT_MOST_POLES} poles is within {tolerance:.1%} "
-            f"(best {error:.2%}), so the data are too noisy or too short")
+            f"(best {best_error:.2%}), so the data are too noisy or too short")
 
-    pole_roots, zero_roots = _without_doublets(pole_roots, zero_roots)
-    high_poles = [pole for pole in pole_roots if abs(pole) > 1]
-    high_zeros = [zero for zero in zero_roots if abs(zero) > 1]
-    if not high_poles:
-        raise ValueError("the fit has no pole above f_u")
-    if not high_zeros:
-        raise ValueError("the fit has no zero above f_u")
-    p2 = min(high_poles, key=abs)
-    zero = min(high_zeros, key=abs)
-
+    p2_ratio, z_ratio, z_lhp = least_over_orders(accepted)
     return LoopFit(
         f_u_mhz=f_u / 1e6,
-        p2_ratio=float(abs(p2)),
-        z_ratio=float(abs(zero)),
-        z_lhp=int(zero.real < 0),
-        fit_poles=len(pole_roots),
-        fit_zeros=len(zero_roots),
-        fit_error_pct=100 * error,
+        p2_ratio=p2_ratio,
+        z_ratio=z_ratio,
+        z_lhp=z_lhp,
+        fit_orders=len(accepted),
+        fit_lowest_order=len(accepted[0].poles),
+        fit_error_pct=100 * max(fit.error for fit in accepted),
     )
 
 

@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
-from agref.measure import fit_loop, read_complex_wrdata, unity_crossing  # noqa: E402
+from agref.measure import (OrderFit, fit_loop, least_over_orders, read_complex_wrdata,  # noqa: E402
+                           unity_crossing, without_doublets)
 
 FREQUENCY = np.logspace(1, 8, 141)  # 20 points a decade, as the loop bench runs
 
@@ -77,6 +78,90 @@ def test_doublet_below_f_u_is_passed_over():
     result = fit_loop(FREQUENCY, loop(FREQUENCY) * doublet)
     assert result.p2_ratio == pytest.approx(3e6 / f_u, rel=0.05)
     assert result.z_ratio == pytest.approx(15e6 / f_u, rel=0.05)
+
+
+def with_pair(pole, zero):
+    """two_stage with one more pole and zero, in Hz."""
+    loop = two_stage()
+
+    def paired(frequency):
+        s = 2j * np.pi * np.asarray(frequency)
+        return loop(frequency) * (1 + s / (2 * np.pi * zero)) / (1 + s / (2 * np.pi * pole))
+    return paired
+
+
+def test_doublet_above_f_u_is_set_aside():
+    # pole at 6 MHz and zero 10 % above it, below the 15 MHz nulling zero
+    loop = with_pair(6e6, 6.6e6)
+    f_u = exact_unity(loop)
+    result = fit_loop(FREQUENCY, loop(FREQUENCY))
+    assert result.p2_ratio == pytest.approx(3e6 / f_u, rel=0.05)
+    assert result.z_ratio == pytest.approx(15e6 / f_u, rel=0.05)
+
+
+def test_pair_30_percent_apart_is_kept():
+    loop = with_pair(6e6, 7.8e6)
+    f_u = exact_unity(loop)
+    result = fit_loop(FREQUENCY, loop(FREQUENCY))
+    assert result.p2_ratio == pytest.approx(3e6 / f_u, rel=0.05)
+    assert result.z_ratio == pytest.approx(7.8e6 / f_u, rel=0.05)
+
+
+# DOUBLETS AND ORDERS
+
+def test_zero_within_20_percent_of_a_pole_is_set_aside():
+    poles, zeros = without_doublets([-3.0, -10.0], [-11.5, -40.0])
+    assert poles == [-3.0]
+    assert zeros == [-40.0]
+
+
+def test_zero_30_percent_from_a_pole_stays():
+    poles, zeros = without_doublets([-3.0, -10.0], [-13.0, -40.0])
+    assert poles == [-3.0, -10.0]
+    assert zeros == [-13.0, -40.0]
+
+
+def test_doublet_is_measured_from_the_pole():
+    # 2.0 is 20 % from a pole at 2.5 but 25 % from the zero, and the pole decides
+    assert without_doublets([-2.5], [-2.0]) == ([], [])
+    assert without_doublets([-2.0], [-2.5]) == ([-2.0], [-2.5])
+
+
+LOW_ZERO = OrderFit(poles=(-0.01, -3.0, -40.0), zeros=(-15.0, -60.0), error=0.002)
+LOW_POLE = OrderFit(poles=(-0.01, -2.5, -8.0), zeros=(-18.0, -9.5), error=0.004)
+
+
+@pytest.mark.parametrize("fits", [[LOW_ZERO, LOW_POLE], [LOW_POLE, LOW_ZERO]])
+def test_least_over_orders(fits):
+    # the lower pole and the lower zero come from different orders, and 9.5 is a doublet with 8.0
+    p2_ratio, z_ratio, z_lhp = least_over_orders(fits)
+    assert p2_ratio == pytest.approx(2.5)
+    assert z_ratio == pytest.approx(15.0)
+    assert z_lhp == 1
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_right_half_plane_zero_in_one_order_clears_z_lhp(first):
+    right = OrderFit(poles=(-0.01, -3.0), zeros=(16.0,), error=0.003)
+    fits = [right, LOW_ZERO] if first else [LOW_ZERO, right]
+    assert least_over_orders(fits)[2] == 0
+
+
+def test_order_without_a_zero_above_f_u_fails():
+    low = OrderFit(poles=(-0.01, -3.0), zeros=(-0.5,), error=0.003)
+    with pytest.raises(ValueError, match="no zero above f_u"):
+        least_over_orders([LOW_ZERO, low])
+
+
+def test_order_without_a_pole_above_f_u_fails():
+    low = OrderFit(poles=(-0.01, -0.2), zeros=(-15.0,), error=0.003)
+    with pytest.raises(ValueError, match="no pole above f_u"):
+        least_over_orders([low, LOW_ZERO])
+
+
+def test_no_accepted_order_fails():
+    with pytest.raises(ValueError, match="no fit"):
+        least_over_orders([])
 
 
 # BAD DATA
