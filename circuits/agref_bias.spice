@@ -12,10 +12,13 @@ xm14 ncg ncg nq14 vss sg13_hv_nmos w=4u l=1u
 xq14 nq14 nq14 vss vss npn13G2 Nx=1 selft=0
 
 * CASCODED MIRROR INPUT
-* Rb sets the VSD of M8 (1.25 uA x 240k = 0.3 V) with one branch
+* Rb sets the VSD of M8 (1.25 uA x 386k = 0.48 V) and takes it from M9. Rb is
+* rppd like R3, so its drop is a fixed multiple of VT ln 8 (0.37 V at -40 C,
+* 0.58 V at 85 C), which leaves M8 and M9 each 160 mV above VDSAT at every
+* corner. An rhigh Rb fell from 344k to 155k from slow_cold to fast_hot
 xm8 nm8 pbias vdd vdd sg13_hv_pmos w=2u l=4u    $ unit device of every mirror leg
 xm9 pbias pcas nm8 vdd sg13_hv_pmos w=2u l=1u
-xrb pbias pcas vss rhigh w=1u l=160u    $ 240k
+xrb pbias pcas vss rppd w=0.5u l=760u    $ 386k
 
 * PTAT LEG
 xm11 nm11 pbias vdd vdd sg13_hv_pmos w=2u l=4u
