@@ -10,7 +10,8 @@ vsupl vsupl 0 {vddl}
 op
 let vr3_mv = 1000*(v(xdut.vb) - v(xdut.vc2))
 let offset_uv = 1e6*(v(xdut.va) - v(xdut.vb))
-print vr3_mv offset_uv
+let rb_drop_mv = 1000*(v(xdut.pbias) - v(xdut.pcas))
+print vr3_mv offset_uv rb_drop_mv
 
 * VDS - VDSAT, mV
 * vsat is the PSP model's VDS less its own saturation voltage, positive for
