@@ -61,6 +61,8 @@ check: test signoff
 # CI does not run; doc/crossings.md keeps their figures
 CROSSINGS := ss_hot_low ff_cold_low fast_hot_low ss_fast_passives ff_slow_passives
 CROSSING_BENCHES := startup loop noise testpad
+SKEWED_CROSSINGS := sf_hot fs_hot sf_cold fs_cold
+SKEWED_BENCHES := loop
 
 crossings: all
 	mkdir -p build
@@ -69,6 +71,18 @@ crossings: all
 	  signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 >> build/crossings.log 2>&1 \
 	    || echo "CROSSING MISSED OR FAILED: $$bench at $$corner" >> build/crossings.log; \
 	done; done
+	for corner in $(SKEWED_CROSSINGS); do for bench in $(SKEWED_BENCHES); do \
+	  signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 >> build/crossings.log 2>&1 \
+	    || echo "CROSSING MISSED OR FAILED: $$bench at $$corner" >> build/crossings.log; \
+	done; done
+	# headroom probes the core's M1 and M2 by name, so it runs on the schematic
+	# core; no row judges it, so a run without its figure is caught here
+	for corner in $(CROSSINGS) $(SKEWED_CROSSINGS); do \
+	  signoff sim crossings/crossings.toml headroom --corner $$corner --schematic --samples 0 > build/headroom.log 2>&1; \
+	  cat build/headroom.log >> build/crossings.log; \
+	  grep -q "^headroom $$corner: .*least_headroom_mv=" build/headroom.log \
+	    || echo "CROSSING FAILED: headroom at $$corner gave no value" >> build/crossings.log; \
+	done
 	grep -v '^Not a sign-off' build/crossings.log
 	# a missed row is recorded in doc/crossings.md; a run that gave no value fails here
 	! grep -q 'gave no value' build/crossings.log
