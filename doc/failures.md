@@ -109,3 +109,25 @@ Each entry is a failure met while building the first cut at transistor level, wi
 - **Cause:** extraction compares layout and schematic first.
 - **Fix:** the patch changes both views alike, as a slip in the sizing would, so LVS passes and only the model's designed counts disagree with the circuit.
 - **Run:** `signoff sim signoff/agref.toml model --corner tt` on a patched copy, model_agreement 227931 uV.
+
+## Input pair near triode when hot
+
+- **Failed:** at the sf crossing at 85 C and 3.6 V (typical passives and npn), M2 sat 33 mV above VDSAT, the loop's gain at 10 Hz fell to 34.6 dB and the offset rose to 292 uV. At fast_hot M2 had 71 mV.
+- **Cause:** the VSD of M2 is VBE + VSG2 - VGS4. VBE falls with temperature, and the 30u/10u mirror ran 0.4 V above its threshold, so d2 rose toward the pair's drain limit. The slow NMOS of the sf corner raises VGS4 further.
+- **Fix:** M3 and M4 at 48u/8u (W/L of 6 against 3), which lowers VGS4 by about 140 mV. M6 doubled to 20u/2u so that d1 stays near d2, and Rz cut from 10.4k to 7.5k because the larger gm6 had pulled the nulling zero down to 10 f_u.
+- **Tried:** 60u/10u kept the flicker noise of the loads (233 nV/rtHz at fast_hot against 240 with 48u/8u) but doubled their gate area. The mirror's pole fell to 7 f_u, next to twice the output pole, and fits of the loop gain within the 1 % bound placed a zero as low as 4.7 f_u (fs_hot, order 6) where the others gave 14 to 21 f_u.
+- **Run:** `signoff sim crossings/crossings.toml headroom --corner sf_hot --schematic --samples 0`, M2 172 mV above VDSAT. `signoff sim crossings/crossings.toml loop --corner sf_hot --samples 0`, 44.3 dB and 54 uV.
+
+## Bias mirror near triode when hot
+
+- **Failed:** M8 and the mirror legs it sets (M7, M10, M11) sat 30 mV above VDSAT at fast_hot and 85 mV at tt.
+- **Cause:** Rb was rhigh, which falls from 344k at slow_cold to 155k at fast_hot, while the mirror's current rises, so the drop that sets VSD of M8 shrank to 0.26 V when hot.
+- **Fix:** Rb of rppd at 386k. The current is VT ln 8 over R3 (also rppd) divided by 8, so the drop is PTAT and free of the resistor corner: 0.37 V at -40 C and 0.58 V at 85 C. The drop is taken from M9, which has enough to give at every corner.
+- **Run:** `signoff sim signoff/agref.toml headroom --corner CORNER --schematic` at tt, slow_cold and fast_hot, and the same on crossings/crossings.toml at the nine crossings. The least VDS - VDSAT over the amplifier and bias devices is 166 mV (M8 at fs_cold).
+
+## Loop fit resting on one order
+
+- **Failed:** the fit took the lowest order within its 1 % bound, so the nulling zero it reported moved between 13 and 22 f_u from one order to the next at fast_hot, and at slow_cold order 8 placed a zero at 2.5 f_u beside a complex pole pair at 3.0 f_u.
+- **Cause:** a rational fit of the loop gain is not unique. Above the order that the data need, the extra roots land wherever they cancel, and near the limit of the bound a low order stands in for a real pole and a zero with a complex pair.
+- **Fix:** every order within the bound is fitted, a pole and a zero within 20 % of the pole are set aside as a doublet, and p2_ratio, z_ratio and z_lhp are the least over those orders. The rows then hold for every fit of that accuracy. Read this way, the circuit before the headroom changes gave z_ratio 4.5 at the sf crossing at -40 C (order 8, complex poles at 3.8 f_u and a zero at 4.5 f_u).
+- **Run:** `python3 -m pytest tests/test_loopfit.py`, and loop at the sign-off corners and the four sf and fs crossings, least z_ratio 15.9 (fs_hot).
