@@ -38,7 +38,7 @@ build/reset_frames.spice: benches/register_frames.py
 # simulates it beside the Yosys netlist.
 $(FLOW_NETLIST): rtl/agref_tar.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
 	mkdir -p build/flow
-	cd build/flow && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk NUM_CORES=2 finish > flow.log 2>&1 \
+	cd build/flow && $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk NUM_CORES=2 finish > flow.log 2>&1 \
 	  || { tail -20 flow.log; exit 1; }
 	touch $@
 
