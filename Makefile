@@ -74,28 +74,35 @@ CROSSING_BENCHES := startup loop noise testpad
 SKEWED_CROSSINGS := sf_hot fs_hot sf_cold fs_cold
 SKEWED_BENCHES := loop
 
-crossings: all
-	mkdir -p build
-	rm -f build/crossings.log
-	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 >> build/crossings.log 2>&1 \
-	    || echo "CROSSING MISSED OR FAILED: $$bench at $$corner" >> build/crossings.log; \
-	done; done
-	for corner in $(SKEWED_CROSSINGS); do for bench in $(SKEWED_BENCHES); do \
-	  signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 >> build/crossings.log 2>&1 \
-	    || echo "CROSSING MISSED OR FAILED: $$bench at $$corner" >> build/crossings.log; \
-	done; done
-	# headroom probes the core's M1 and M2 by name, so it runs on the schematic
-	# core; no row judges it, so a run without its figure is caught here
-	for corner in $(CROSSINGS) $(SKEWED_CROSSINGS); do \
-	  signoff sim crossings/crossings.toml headroom --corner $$corner --schematic --samples 0 > build/headroom.log 2>&1; \
-	  cat build/headroom.log >> build/crossings.log; \
-	  grep -q "^headroom $$corner: .*least_headroom_mv=" build/headroom.log \
-	    || echo "CROSSING FAILED: headroom at $$corner gave no value" >> build/crossings.log; \
-	done
-	grep -v '^Not a sign-off' build/crossings.log
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).log)) \
+  $(foreach corner,$(SKEWED_CROSSINGS),$(foreach bench,$(SKEWED_BENCHES),build/crossings/$(bench).$(corner).log))
+HEADROOM_RUNS := $(foreach corner,$(CROSSINGS) $(SKEWED_CROSSINGS),build/crossings/headroom.$(corner).log)
+bench_of = $(word 1,$(subst ., ,$(1)))
+corner_of = $(word 2,$(subst ., ,$(1)))
+
+# each run has its own folder, so `make -j3 crossings` runs three at once
+crossings: $(CROSSING_RUNS) $(HEADROOM_RUNS)
+	cat $^ | grep -v '^Not a sign-off' > build/crossings.log
+	cat build/crossings.log
 	# a missed row is recorded in doc/crossings.md; a run that gave no value fails here
 	! grep -q 'gave no value' build/crossings.log
+
+build/crossings/%.log: all
+	mkdir -p build/crossings
+	signoff sim crossings/crossings.toml $(call bench_of,$*) --corner $(call corner_of,$*) --samples 0 \
+	  --out build/scratch/crossings/$* > $@.part 2>&1 \
+	  || echo "CROSSING MISSED OR FAILED: $(call bench_of,$*) at $(call corner_of,$*)" >> $@.part
+	mv $@.part $@
+
+# headroom probes the core's M1 and M2 by name, so it runs on the schematic
+# core; no row judges it, so a run without its figure is caught here
+build/crossings/headroom.%.log: all
+	mkdir -p build/crossings
+	signoff sim crossings/crossings.toml headroom --corner $* --schematic --samples 0 \
+	  --out build/scratch/crossings/headroom.$* > $@.part 2>&1 || true
+	grep -q "^headroom $*: .*least_headroom_mv=" $@.part \
+	  || echo "CROSSING FAILED: headroom at $* gave no value" >> $@.part
+	mv $@.part $@
 
 # review runs, which no row judges. The skewed-pair runs patch a copy, and the
 # skew moves vout by its offset times the noise gain, so the vout rows miss by
