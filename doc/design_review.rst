@@ -234,6 +234,30 @@ is planned and no result exists.
      - low
      - The project's documents give the new sizes (20 uA, 640 um2).
      - README and circuits/agref_core.spice.
+   * - R16
+     - VSD of M2 is VBE + VSG2 - VGS4, 70 mV above VDSAT at fast_hot and
+       33 mV at sf, 85 C, 3.6 V, where the loop's gain at 10 Hz fell to
+       34.6 dB and the offset rose to 292 uV.
+     - high
+     - M3 and M4 at 48u/8u (VGS4 about 140 mV lower), M6 at 20u/2u so d1
+       stays near d2, Rz 7.5k. Row loop_gain_dc (at least 40 dB, every
+       corner). The loop rows read the least over every fit order within
+       the error bound, doublets within 20 % set aside. See Design failures,
+       Input pair near triode when hot, and Loop fit resting on one order.
+     - loop: loop_gain_dc 47.0 / 47.9 / 44.4 dB at tt / slow_cold /
+       fast_hot, 44.3 dB at sf_hot. headroom (schematic core): M2 385 /
+       570 / 211 mV above VDSAT at tt / slow_cold / fast_hot, 172 mV at
+       sf_hot. tests/test_loopfit.py for the fit.
+   * - R17
+     - Rb of rhigh fell from 344k to 155k from slow_cold to fast_hot, so the
+       bias mirror sat 30 mV above VDSAT at fast_hot.
+     - medium
+     - Rb of rppd at 386k, whose drop is a fixed multiple of VT ln 8 as R3
+       is also rppd (0.37 V at -40 C, 0.58 V at 85 C), taken from M9. See
+       Design failures, Bias mirror near triode when hot.
+     - headroom (schematic core): least VDS - VDSAT over the amplifier and
+       bias devices 216 / 167 / 211 mV at tt / slow_cold / fast_hot (M8,
+       M8, M2), 166 mV over the nine crossings (M8 at fs_cold).
    * - R18
      - The pad reaches its nodes through 200 and 300 kOhm, so a 100 MOhm
        meter reads vref 3.6 mV low, and the benches loaded the pad with

@@ -17,13 +17,15 @@ error is untrimmed.
    |                                                      |
    +-- agref_bias: Q3 (16 units at vc2, cascoded)          agref_tar (sg13g2_stdcell)
    |     cascoded PMOS mirror -> pbias, pcas, vptat        sclk sdi sload rst_n -> en_vbe en_ptat en_vref, sdo
-   |                                                       |
-   +-- agref_startup: Qs (32 units at vc2) against         agref_tmux: level shifters vddl -> vdd,
-   |     0.3 + 0.6 uA pull-ups; pulls pbias and shorts     one TG and one Riso a source, pull-down
-   |     d1 to d2 until the core runs                      vc2 (200k), vptat (200k), vref (300k) -> atest
-   |
-   +-- agref_amp: cascoded 40 uA tail, NMOS mirror, M6,
-   |     cascoded M7, Cc 2.8 pF + Rz 10.4k
+   |     Rb 386k rppd                                      |
+   |                                                       agref_tmux: level shifters vddl -> vdd,
+   +-- agref_startup: Qs (32 units at vc2) against           6 to 14 us turn-on delay a source,
+   |     0.3 + 0.6 uA pull-ups; pulls pbias and shorts     one TG and one Riso a source,
+   |     d1 to d2 until the core runs                      pad pull-down while idle, VBE hold
+   |                                                       until the switch closes
+   +-- agref_amp: cascoded 40 uA tail, NMOS mirror         vc2 (200k), vptat (200k), vref (300k) -> atest
+   |     48u/8u, M6 20u/2u, cascoded M7,
+   |     Cc 2.8 pF + Rz 7.5k
    |                    | tail d1 d2
    +-- agref_core (drawn): M1/M2 320u/2u, Ra Ra R3 R4 R5
                  as 74 rppd units, Q1 (16 units), Q2 (128 units)
@@ -76,7 +78,7 @@ The project needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice, Yosys (with read
 | `make` | synthesises the test register to sg13g2_stdcell with Yosys and writes its SPICE netlist to `build/agref_tar.spice` from Yosys's JSON netlist; places and routes it with the stock OpenROAD flow in `build/flow/` (remade only when the RTL or the flow's files change); draws the core to `build/layout/`, extracts it and turns self-heating off in its npn units; writes the register frames of the benches to `build/` |
 | `make check` | runs the pytest cases and `signoff run` on every configuration in `signoff/` (agref.toml and core.toml), after printing `signoff/pending` |
 | `make review` | runs the review benches of the design review and the skewed-pair start-up runs |
-| `make crossings` | runs startup, loop, noise and testpad at the crossings of `crossings/crossings.toml`, which CI does not run |
+| `make crossings` | runs startup, loop, noise and testpad at the crossings of `crossings/crossings.toml`, loop at its skewed MOS crossings and the headroom bench at all of them, which CI does not run (`make -j3 crossings` runs three at once) |
 | `make picture` | redraws `doc/core_layout.png` from the drawn core |
 | `make datasheet` | after a finished `signoff run signoff/agref.toml`, remakes the plots, `doc/datasheet.md`, the summary above and `doc/test_limits.md` from its run folders |
 
