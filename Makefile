@@ -69,7 +69,8 @@ check: test signoff
 
 # crossings of the specification's ranges outside the sign-off corners, which
 # CI does not run; doc/crossings.md keeps their figures
-CROSSINGS := ss_hot_low ff_cold_low fast_hot_low ss_fast_passives ff_slow_passives
+CROSSINGS := ss_hot_low ff_cold_low fast_hot_low ss_fast_passives ff_slow_passives \
+  ff_cold_high_slow_res ss_hot_low_fast_res
 CROSSING_BENCHES := startup loop noise testpad
 SKEWED_CROSSINGS := sf_hot fs_hot sf_cold fs_cold
 SKEWED_BENCHES := loop
