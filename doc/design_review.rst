@@ -8,8 +8,10 @@ fixed. A second reading of the plan and the specification added two cases
 re-run, which gave R11 to R14. The changes that followed (the start-up's new
 port, the resistor units, the first stage and the compensation) were reviewed
 again by reading the specification and the changed plan alone, which gave
-C1 to C4. The table keeps each finding with its failing
-case, its severity, the fix, and the test or run that covers it. Runs are
+C1 to C4. The review of the finished design gave R15 to R21 and the test
+selection case T1. The changes that followed (the multiplexer's turn-on delay
+and hold, the headroom sizes) were reviewed in the same way, which gave C10
+to C30. The table keeps each finding with its failing case, its severity, the fix, and the test or run that covers it. Runs are
 ``signoff sim signoff/agref.toml BENCH --corner CORNER`` on the schematic with
 estimated wire loads for R1 to R10 and S1, S2, unless the entry says
 otherwise. From R11 on, figures are from ``signoff run signoff/agref.toml``
@@ -322,3 +324,162 @@ is planned and no result exists.
        change of test selection.
      - testpad, largest departure over the four frames 0.60 / 0.55 / 0.67 %
        at tt / slow_cold / fast_hot.
+   * - C10
+     - vhold sits 30 to 43 mV above vc2 over temperature and supply, by
+       hand, so the VBE closure still puts 0.15 to 0.21 uA into vc2.
+     - low
+     - None. The estimate gives 0.25 to 0.36 % at vref, inside the 1 % of
+       select_vref_step, and a PTAT feed would not narrow the offset.
+     - testpad, VBE frames at every corner and at the review's crossings
+       below (select_vref_step per frame).
+   * - C11
+     - At fast MOS, -40 C and 3.6 V the turn-on delay is shortest while a
+       high rppd slows the hold, so the VBE switch might close before the
+       pad reaches vhold.
+     - medium
+     - None needed. A crossing ff_cold_high_slow_res (ff, -40 C, 3.6 V,
+       rppd wcs) was added to crossings/crossings.toml.
+     - ``signoff sim crossings/crossings.toml testpad --corner
+       ff_cold_high_slow_res``: select_vref_step 0.457 %, largest over the
+       four frames, VBE at the pad 154 uV from vc2.
+   * - C12
+     - The vref selection's step is set by 1/(gm6 + g_core) and could near
+       1 % at slow MOS, 85 C and low rppd.
+     - medium
+     - None needed. A crossing ss_hot_low_fast_res (ss, 85 C, 3.0 V, rppd
+       bcs) was added. A slow gate ramp on the switch stays a remedy if the
+       margin shrinks.
+     - ``signoff sim crossings/crossings.toml testpad --corner
+       ss_hot_low_fast_res``: select_vref_step 0.575 % (the vref frame).
+   * - C13
+     - The plan gave neither the switch sizes nor the order of the gate and
+       Riso, so charge injection could not be checked by hand.
+     - low
+     - None. The gates are 1u/0.5u and the hold switch 1u/0.5u, each on the
+       pad side of Riso (circuits/agref_tmux.spice), so their charge reaches
+       the core only through Riso.
+     - testpad samples vref every 0.1 us over each frame.
+   * - C14
+     - A direct change of selection (vref to VBE in one load) is the case
+       that pulled vref to 1.14 V, and the plan listed only selections from
+       idle.
+     - medium
+     - None. Every testpad frame after the first is a direct change (VBE to
+       PTAT, PTAT to vref, vref to VBE), since a load copies all bits at
+       once. The other three ordered pairs are not run, because the hold
+       acts alike for every change and testpad is the longest bench.
+     - testpad frames 2 to 4 at every corner and crossing.
+   * - C15
+     - A vdd ramp with a source selected, a vdd dip with a switch closed
+       (the delay node driven below vss) and a vddl loss are not run.
+     - medium
+     - Not run. The level shifters keep their last state on a vddl loss
+       until the register is reset after vddl returns (the datasheet says
+       so). Listed as an open review case in signoff/pending.
+     - None yet.
+   * - C16
+     - A register that comes up without reset can select a source, and a
+       grounded pad then draws 3 uA from vc2.
+     - medium
+     - The datasheet states the rule: rst_n held low until vddl is valid,
+       atest left open. A power-on clear is not added.
+     - Datasheet, Test access.
+   * - C17
+     - No leakage budget on atest, and the pad's ESD devices are not in the
+       benches.
+     - low
+     - The test procedure budgets 50 pA of meter, probe and relay leakage.
+       The pad's ESD devices belong to the chip's pad ring and are not part
+       of this IP.
+     - None for the ESD leakage.
+   * - C18
+     - The procedure named no waits, and a vref read to 0.1 mV needs 150 to
+       180 us by hand.
+     - medium
+     - None needed. Every read waits 200 us after the load edge (test
+       procedure, Sequence).
+     - testpad reads each source 200 us after its load: vref at the pad
+       within 0.4 mV of vref at every corner and crossing run.
+   * - C19
+     - A switch that never closes reads vhold, 30 to 43 mV above VBE.
+     - low
+     - None. The VBE window's upper limit lies 26.6 mV above the lowest
+       expected VBE, so a part whose VBE switch never closes fails its VBE
+       read at 27 C. Not shown by a fault case.
+     - doc/test_limits.md, VBE row.
+   * - C20
+     - The delay node's polarity is open in the plan, and its slow first
+       inverter could chatter with supply ripple.
+     - low
+     - None. The node is pulled low by the long NMOS pair and reset to vdd
+       by a PMOS, so it never stalls near vdd - Vt. Ripple at the inverter
+       is not run.
+     - None for ripple.
+   * - C21
+     - The resized mirror raises its noise share by 16 to 25 % by hand.
+     - low
+     - None. noise_10k and its stretch row are judged at every corner.
+     - noise in the sign-off run (README summary).
+   * - C22
+     - The quoted output pole needs f_u near 1 MHz, and gm6 Rz of 1.5 leaves
+       the zero's half plane thin at ss and 85 C.
+     - low
+     - None. The loop bench fits the loop gain on the extracted core and
+       judges output_pole, nulling_zero and the zero's half plane at every
+       corner.
+     - loop at every corner and at the crossings of ``make crossings``.
+   * - C23
+     - The 140 mV fall of VGS4 and the offset of the resized mirror rest on
+       hand figures.
+     - low
+     - None. The headroom bench prints VDS - VDSAT of M2 and the offset at
+       every corner and crossing.
+     - headroom at sf_hot: M2 172 mV above VDSAT (Design failures, Input
+       pair near triode when hot).
+   * - C24
+     - loop_gain_dc is held at the sign-off corners only, not at the
+       crossing that failed.
+     - medium
+     - crossings/crossings.toml includes every row of the sign-off file, so
+       `make crossings` judges loop_gain_dc at the sf and fs crossings.
+     - loop in ``make crossings`` (Crossing runs).
+   * - C25
+     - The change adds about 0.007 mm2 and has no area budget.
+     - low
+     - None. The specification gives no area limit, and the added parts
+       stay schematic outside the drawn core.
+     - None.
+   * - C26
+     - An rppd Rb of 386k raises the bias leg's minimum supply, which bears
+       on fast ramps and dips.
+     - low
+     - None beyond the fast-edge rows, which run with the new Rb.
+     - startup, slowramp, dip, fastramp and fastdip at every corner.
+   * - C27
+     - The plan does not say where the hold's npn units sit.
+     - low
+     - They are two agref_npn16 instances in agref_tmux, outside the drawn
+       core, and stay schematic.
+     - circuits/agref_tmux.spice.
+   * - C28
+     - The vref window has no source in the plan, its trim state is
+       unstated, and not every share of mismatch is PTAT.
+     - medium
+     - The window is the specification's untrimmed output range at every
+       temperature (vout_corners), applied with the trim absent. The
+       limits treat the amplifier's offset, R4 and R5 as a share that holds
+       with temperature. The model's difference from the circuit is not in
+       the guard band, because model_agreement holds it within 0.2 mV at
+       every corner, an eighth of vref's guard band.
+     - tests/test_testlimits.py.
+   * - C29
+     - The supply-current limit's value and test state were not given.
+     - low
+     - None. doc/test_limits.md gives it from the startup bench at the three
+       corners, with the path off.
+     - doc/test_limits.md.
+   * - C30
+     - More testpad frames would lengthen the longest transient.
+     - low
+     - None. testpad keeps four frames.
+     - testpad took 3.9 minutes at tt (``signoff sim``, extracted core).
