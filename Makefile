@@ -4,7 +4,7 @@ export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff review crossings picture datasheet clean
+.PHONY: all check test signoff review crossings edges picture datasheet clean
 
 FLOW_NETLIST := build/flow/results/ihp-sg13g2/agref_tar/base/6_final.v
 
@@ -103,6 +103,35 @@ build/crossings/headroom.%.log: all
 	  --out build/scratch/crossings/headroom.$* > $@.part 2>&1 || true
 	grep -q "^headroom $*: .*least_headroom_mv=" $@.part \
 	  || echo "CROSSING FAILED: headroom at $* gave no value" >> $@.part
+	mv $@.part $@
+
+# power-on ramps and supply dips at the edges of the ranges, which CI runs
+# only as the 1 us ramp and the 0.8 and 1.0 V dips with 1 us edges;
+# doc/crossings.md keeps their figures
+EDGE_CORNERS := tt slow_cold fast_hot
+EDGE_RUNS := $(foreach corner,$(EDGE_CORNERS),build/edges/fastramp.$(corner).log build/edges/fastdip.$(corner).log)
+
+edges: $(EDGE_RUNS)
+	cat $^ | grep -v '^Not a sign-off' > build/edges.log
+	cat build/edges.log
+	# a missed row is recorded in doc/crossings.md; a run that gave no value fails here
+	! grep -q 'gave no value' build/edges.log
+
+build/edges/fastramp.%.log: all
+	mkdir -p build/edges
+	signoff sim signoff/agref.toml fastramp --corner $* --samples 0 --at ramp=1u,10u,100u,1m --at temp=-40,85 \
+	  --out build/scratch/edges/fastramp.$* > $@.part 2>&1 || echo "EDGE ROW MISSED OR RUN FAILED: fastramp at $*" >> $@.part
+	test "$$(grep -c 'fast_ramp_peak_v=' $@.part)" = 8 || echo "EDGE RUN FAILED: fastramp at $* gave no value for some runs" >> $@.part
+	mv $@.part $@
+
+build/edges/fastdip.%.log: all
+	mkdir -p build/edges
+	for dips in "first=0.8 second=1.0" "first=0.7 second=1.7"; do \
+	  set -- $$dips; \
+	  signoff sim signoff/agref.toml fastdip --corner $* --samples 0 --at $$1 --at $$2 --at edge=1u,10u --at temp=-40,85 \
+	    --out build/scratch/edges/fastdip.$*.$${1#first=} >> $@.part 2>&1 || echo "EDGE ROW MISSED OR RUN FAILED: fastdip $$dips at $*" >> $@.part; \
+	done
+	test "$$(grep -c 'fast_dip_peak_v=' $@.part)" = 8 || echo "EDGE RUN FAILED: fastdip at $* gave no value for some runs" >> $@.part
 	mv $@.part $@
 
 # review runs, which no row judges. The skewed-pair runs patch a copy, and the

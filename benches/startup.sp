@@ -19,6 +19,16 @@ let idd_ua = -1e6*idd_avg
 let vr3_mv = 1000*(vr3_end - vc2_end)
 let vref_peak_v = vref_peak
 print idd_ua vr3_mv vref_peak_v
+
+* ENTRY INTO THE BAND
+* The last time vref comes within 1 % of its value at the end and stays there
+let band = 0.01*vout_v
+let vref_error = abs(v(vref) - vout_v)
+meas tran band_entry when vref_error=$&band fall=last
+meas tran band_supply find v(vdd) at=$&band_entry
+let band_entry_us = 1e6*band_entry
+let band_supply_v = band_supply
+print band_entry_us band_supply_v
 wrdata settle.dat v(vref)
 .endc
 .end

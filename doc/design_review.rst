@@ -236,6 +236,31 @@ is planned and no result exists.
      - low
      - The project's documents give the new sizes (20 uA, 640 um2).
      - README and circuits/agref_core.spice.
+   * - R15
+     - A 1 us power-on ramp peaked at 1.3456 V at slow_cold and a dip to
+       1.0 V with 1 us edges at 1.4383 V at tt, because at 1.0 V the core
+       runs, the kick never fires and d1 winds down to 0.04 V.
+     - high
+     - A supply detector in agref_startup asks for the stopped core's hold
+       below about 2.0 V of supply: d1 shorted to d2 and a kick through a
+       1:10 mirror, released 0.5 us after the request ends. Rows
+       startup_fast_peak, fast_dip_peak and fast_dip_recovery. See Design
+       failures, Overshoot on fast supply edges.
+     - fastramp, fastdip and dip at every corner: startup_fast_peak at most
+       1.2440 V, fast_dip_peak at most 1.2513 V, deep_dip_peak at most
+       1.2488 V, fast_dip_recovery 0 %. ``make edges`` for the full set
+       (Crossing runs).
+   * - P4
+     - The recorded anti-windup clamp slowed every whole-circuit transient
+       2.6 to 4.5 times, and a split bench cannot shorten a stiff transient.
+     - medium
+     - The supply detector and the hold leave the loop alone while the
+       supply is in range, and each whole-circuit bench was timed at
+       slow_cold and fast_hot with and without it.
+     - Design failures, Overshoot on fast supply edges, run-time table:
+       testpad 237 / 274 s against 199 / 192 s, startup 100 / 88 s against
+       73 / 69 s, with other runs on the machine. The CI time of a clean
+       clone is in the closing record of the sign-off run.
    * - R16
      - VSD of M2 is VBE + VSG2 - VGS4, 70 mV above VDSAT at fast_hot and
        33 mV at sf, 85 C, 3.6 V, where the loop's gain at 10 Hz fell to

@@ -79,6 +79,7 @@ The project needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice, Yosys (with read
 | `make check` | runs the pytest cases and `signoff run` on every configuration in `signoff/` (agref.toml and core.toml), after printing `signoff/pending` |
 | `make review` | runs the review benches of the design review and the skewed-pair start-up runs |
 | `make crossings` | runs startup, loop, noise and testpad at the crossings of `crossings/crossings.toml`, loop at its skewed MOS crossings and the headroom bench at all of them, which CI does not run (`make -j3 crossings` runs three at once) |
+| `make edges` | runs power-on ramps of 1 us to 1 ms and supply dips to 0.7, 0.8, 1.0 and 1.7 V with 1 us and 10 us edges at the three sign-off corners and -40 and 85 C, which CI runs only in part (`make -j3 edges` runs three at once) |
 | `make picture` | redraws `doc/core_layout.png` from the drawn core |
 | `make datasheet` | after a finished `signoff run signoff/agref.toml`, remakes the plots, `doc/datasheet.md`, the summary above and `doc/test_limits.md` from its run folders |
 

@@ -93,7 +93,7 @@ Each entry is a failure met while building the first cut at transistor level, wi
 - **Cause:** at 85 C the core keeps conducting at 0.8 V of supply (vc2 at 0.44 V), so the detector never asks for a kick. The first stage saturates with d1 near 0 V during the dip and the loop winds up. At 0.8 V the detector's pull-ups barely conduct, so raising them cannot bring the kick back.
 - **Tried:** the restart pull-up raised from 0.3 to 0.6 uA gave 1.3204 V, because the kick still did not fire. The waveform then showed vref following the returning supply up through M7 while d1 was still at 0.3 V, so M6 stayed off until vref had passed 1.3 V.
 - **Tried:** an anti-windup clamp in agref_amp from vref to d1, which conducts once vref leads d1 by about a threshold and pulls d1 up, so M6 turns on during the return. It is off at the regulated 0.27 V. It met the row at fast_hot as a PMOS diode (4u/0.5u, 1.2165 V), an NMOS diode (4u/1u, 1.2194 V) and the base-emitter diode of one npn13G2 unit (1.2180 V). The PMOS diode's leakage at 85 C moved tc_box at fast_hot from 17.0 to 19.0 ppm/C. Every version slowed the solver: the first 20 us of testpad took 56 s against 12.5 s at fast_hot (PMOS 2u/1u) and 59 s against 23 s at slow_cold (npn). Whole testpad runs went on for over 25 minutes (PMOS, fast_hot), over 8 (NMOS, fast_hot) and over 14 (npn, slow_cold), against 3.5 minutes without a clamp, and were stopped.
-- **Not fixed:** the clamp is left out, because testpad at those lengths would take the sign-off run far past the CI time. The row stands in signoff/pending with its three attempts and 1.3204 V as its figure (the sign-off run after the register netlist was rewritten through Yosys). A clamp that does not slow the solver, or a shorter testpad, is the way on.
+- **Not fixed here:** the clamp is left out, because testpad at those lengths would take the sign-off run far past the CI time. The row stood in signoff/pending with 1.3204 V until the start-up's supply detector met it (Overshoot on fast supply edges).
 - **Run:** `signoff sim signoff/agref.toml dip --corner fast_hot` and `signoff sim signoff/agref.toml testpad --corner fast_hot` on copies with each clamp, extracted core. The whole sign-off run with the npn clamp was stopped in testpad at slow_cold.
 
 ## Amplifier offset by a servo on vb
@@ -138,3 +138,22 @@ Each entry is a failure met while building the first cut at transistor level, wi
 - **Cause:** a rational fit of the loop gain is not unique. Above the order that the data need, the extra roots land wherever they cancel, and near the limit of the bound a low order stands in for a real pole and a zero with a complex pair.
 - **Fix:** every order within the bound is fitted, a pole and a zero within 20 % of the pole are set aside as a doublet, and p2_ratio, z_ratio and z_lhp are the least over those orders. The rows then hold for every fit of that accuracy. Read this way, the circuit before the headroom changes gave z_ratio 4.5 at the sf crossing at -40 C (order 8, complex poles at 3.8 f_u and a zero at 4.5 f_u).
 - **Run:** `python3 -m pytest tests/test_loopfit.py`, and loop at the sign-off corners and the four sf and fs crossings, least z_ratio 15.9 (fs_hot).
+
+## Overshoot on fast supply edges
+
+- **Failed:** with the headroom sizes, a 1 us power-on ramp peaked at 1.3456 V at slow_cold, a dip to 1.0 V with 1 us edges at 1.4383 V at tt (1.3944 V at fast_hot), and the 0.8 V dip with a 10 us return (deep_dip_peak) at 1.353 V at fast_hot.
+- **Cause:** at 1.0 V of supply the core still runs, so the start-up's detector never kicks, but the tail source has no headroom and the loop cannot hold vref. The first stage winds d1 down to 0.04 V (regulated 0.82 V). On the return vref follows the supply about 1.3 V below it, passes 1.2 V while d1 is at 0.31 V, and peaks as d1 climbs back (fastdip at tt, waveform of a rerun copy).
+- **Fix:** a supply detector in agref_startup (a PMOS from vc2 to vdd against a 0.5 uA sink) asks for the same hold as a stopped core: below about 2.0 V of supply (1.7 V at ff and 85 C, 2.2 V at ss and -40 C) the first stage's outputs are shorted and the kick is fed through a 500k rppd and a 1:10 mirror, so M6 copies the tail and vref sits near its own value. The hold outlasts the request by about 0.5 us through a weak PMOS and a gate capacitor. The section order of agref_startup.spice is kept, because ngspice keeps the pivot order that it picks at the zero-supply operating point, and other orders of the same netlist ran single transients four to six times slower.
+- **Tried:** a supply-edge detector (0.5 pF from vdd to a sense node drained by a copy of d2's current, shorting d1 to d2 on a fast rise) left the short on after the ramp (vref 1.2645 V 60 us later) and peaked at 1.415 V. A long NMOS kick driven by the hold alone took 4 uA at 3.0 V and put M7 at four times its current (1.35 V on a 1 us ramp), or, made weak enough, left the core creeping up to 2 V of supply on a 1 ms ramp. A first supply detector that cleared near 1.4 V met the fast rows but raised slow_ramp_peak at fast_hot to 1.372 V.
+- **Run:** `signoff sim signoff/agref.toml BENCH --corner CORNER` with the extracted core. With the fix, at tt / slow_cold / fast_hot: startup_fast_peak 1.2084 / 1.2257 / 1.2440 V (highest of -40 and 85 C), fast_dip_peak 1.2022 / 1.2033 / 1.2513 V, fast_dip_recovery 0 %, deep_dip_peak 1.2191 / 1.2488 / 1.2088 V, slow_ramp_peak 1.2033 V (slow_cold) and 1.1942 V (fast_hot).
+- **Run time:** seconds for each whole-circuit bench without and with the fix, slow_cold / fast_hot, each run beside two or three others on the same machine, so the figures carry some load.
+
+| Bench | Without | With |
+|---|---|---|
+| startup | 73 / 69 | 100 / 88 |
+| slowramp | 33 / 28 | 36 / 33 |
+| testpad | 199 / 192 | 237 / 274 |
+| novddl | 22 / 21 | 31 / 30 |
+| dip | not timed | 82 / 56 |
+| fastramp | not timed | 57 / 53 |
+| fastdip | not timed | 94 / 68 |
