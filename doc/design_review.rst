@@ -259,8 +259,8 @@ is planned and no result exists.
        slow_cold and fast_hot with and without it.
      - Design failures, Overshoot on fast supply edges, run-time table:
        testpad 237 / 274 s against 199 / 192 s, startup 100 / 88 s against
-       73 / 69 s, with other runs on the machine. The CI time of a clean
-       clone is in the closing record of the sign-off run.
+       73 / 69 s, with other runs on the machine. A clean clone's .ci/run
+       took 24.8 minutes at commit f2afbf4, beside other simulations.
    * - R16
      - VSD of M2 is VBE + VSG2 - VGS4, 70 mV above VDSAT at fast_hot and
        33 mV at sf, 85 C, 3.6 V, where the loop's gain at 10 Hz fell to
@@ -348,7 +348,8 @@ is planned and no result exists.
        selection frame of testpad. See Design failures, vref moved by a
        change of test selection.
      - testpad, largest departure over the four frames 0.60 / 0.55 / 0.67 %
-       at tt / slow_cold / fast_hot.
+       at tt / slow_cold / fast_hot before the headroom sizes, and 0.511 /
+       0.472 / 0.554 % in the sign-off run at commit f2afbf4.
    * - C10
      - vhold sits 30 to 43 mV above vc2 over temperature and supply, by
        hand, so the VBE closure still puts 0.15 to 0.21 uA into vc2.
@@ -444,7 +445,9 @@ is planned and no result exists.
      - The resized mirror raises its noise share by 16 to 25 % by hand.
      - low
      - None. noise_10k and its stretch row are judged at every corner.
-     - noise in the sign-off run (README summary).
+     - noise_10k 225 / 202 / 240 nV/rtHz at tt / slow_cold / fast_hot in
+       the sign-off run at commit f2afbf4, against 196 to 231 nV/rtHz
+       before the resizing. The stretch row holds.
    * - C22
      - The quoted output pole needs f_u near 1 MHz, and gm6 Rz of 1.5 leaves
        the zero's half plane thin at ss and 85 C.
@@ -507,4 +510,5 @@ is planned and no result exists.
      - More testpad frames would lengthen the longest transient.
      - low
      - None. testpad keeps four frames.
-     - testpad took 3.9 minutes at tt (``signoff sim``, extracted core).
+     - testpad took 3.9 minutes at tt (``signoff sim``, extracted core), and
+       the whole .ci/run 24.8 minutes at commit f2afbf4.
