@@ -157,3 +157,10 @@ Each entry is a failure met while building the first cut at transistor level, wi
 | dip | not timed | 82 / 56 |
 | fastramp | not timed | 57 / 53 |
 | fastdip | not timed | 94 / 68 |
+
+## Overshoot on a 100 us supply ramp when hot
+
+- **Failed:** with the start-up's supply detector, a power-on ramp of 100 us peaks at 1.3706 / 1.4026 / 1.3362 V at tt / slow_cold / fast_hot and 85 C. The 1 us, 10 us and 1 ms ramps stay below 1.26 V at both temperature ends.
+- **Cause:** not found yet. The peak appears only at 85 C, where the detector clears at the lowest supply (about 1.7 V at ff and 85 C), so the hold may end while the supply still rises too fast for the loop to follow.
+- **Fix:** none yet. The case stands in signoff/pending.
+- **Run:** `make -j3 edges` at commit d457d0a.
