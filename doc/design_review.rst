@@ -248,8 +248,10 @@ is planned and no result exists.
        failures, Overshoot on fast supply edges.
      - fastramp, fastdip and dip at every corner: startup_fast_peak at most
        1.2440 V, fast_dip_peak at most 1.2513 V, deep_dip_peak at most
-       1.2488 V, fast_dip_recovery 0 %. ``make edges`` for the full set
-       (Crossing runs).
+       1.2488 V, fast_dip_recovery 0 %. ``make edges`` still misses at
+       85 C: the 100 us ramp (up to 1.4026 V) and the 1 us dips at tt,
+       slow_cold and fast_hot (up to 1.4323 V), listed in signoff/pending
+       (Crossing runs, Ramps and dips).
    * - P4
      - The recorded anti-windup clamp slowed every whole-circuit transient
        2.6 to 4.5 times, and a split bench cannot shorten a stiff transient.

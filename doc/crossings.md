@@ -35,3 +35,34 @@ The highest start-up peak over the extra temperatures was 1.2585 V (ff_slow_pass
 - Supply current reaches 130.5 uA at fast_hot_low (ff, 85 C, 3.0 V). The specification's 120 uA row holds at the typical corner alone, where it is 98.9 uA. The datasheet will give the largest current over the corners.
 
 No block stopped working at a crossing, and no run failed to give a value. `make crossings` exits non-zero only for a run that gives no value. In the recorded run it also stopped on the supply-current figure of fast_hot_low, which an earlier form of the target counted as a failure.
+
+## Ramps and dips
+
+`make -j3 edges` at commit d457d0a ran fastramp with ramps of 1 us, 10 us, 100 us and 1 ms, and fastdip with dips to 0.8 then 1.0 V and to 0.7 then 1.7 V, each with 1 us and 10 us edges, at tt, slow_cold and fast_hot, each at -40 and 85 C, with the drawn core from its extracted netlist. The figure is vref's highest value in volts (limit 1.32 V), and for the dips the recovery in parentheses (largest departure from the final value from 50 us after each return, limit 1 %).
+
+| Case | Temperature (C) | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| dips 0.8 and 1.0 V, edges 1u | -40 | 1.1983 (0 %) | 1.2033 (0 %) | 1.2433 (0 %) |
+| dips 0.8 and 1.0 V, edges 1u | 85 | 1.4017 (0 %) | 1.4323 (0 %) | 1.2513 (0 %) |
+| dips 0.8 and 1.0 V, edges 10u | -40 | 1.2359 (0 %) | 1.2488 (0 %) | 1.2392 (0 %) |
+| dips 0.8 and 1.0 V, edges 10u | 85 | 1.2243 (0 %) | 1.2337 (0 %) | 1.2119 (0 %) |
+| dips 0.7 and 1.7 V, edges 1u | -40 | 1.3124 (0 %) | 1.289 (0 %) | 1.3286 (0 %) |
+| dips 0.7 and 1.7 V, edges 1u | 85 | 1.402 (0 %) | 1.3126 (0 %) | 1.3727 (0 %) |
+| dips 0.7 and 1.7 V, edges 10u | -40 | 1.2362 (0 %) | 1.2495 (0 %) | 1.2235 (0 %) |
+| dips 0.7 and 1.7 V, edges 10u | 85 | 1.2236 (0 %) | 1.2305 (0 %) | 1.2213 (0 %) |
+| ramp 1u | -40 | 1.1983 | 1.2033 | 1.244 |
+| ramp 1u | 85 | 1.2084 | 1.2257 | 1.1989 |
+| ramp 10u | -40 | 1.1983 | 1.2033 | 1.1952 |
+| ramp 10u | 85 | 1.2108 | 1.2259 | 1.2051 |
+| ramp 100u | -40 | 1.1983 | 1.2033 | 1.1952 |
+| ramp 100u | 85 | 1.3706 | 1.4026 | 1.3362 |
+| ramp 1m | -40 | 1.1983 | 1.2033 | 1.1952 |
+| ramp 1m | 85 | 1.1992 | 1.2072 | 1.1942 |
+
+Every 10 us edge, every 1 ms ramp and every case at -40 C except the 1 us dip to 0.7 V at fast_hot stays at most 1.32 V, and every dip recovers. These miss:
+
+- the 100 us ramp at 85 C, at every corner (1.3362 to 1.4026 V);
+- the 1 us dips to 0.8 and 1.0 V at 85 C, at tt (1.4017 V) and slow_cold (1.4323 V);
+- the 1 us dips to 0.7 and 1.7 V at 85 C, at tt (1.402 V) and fast_hot (1.3727 V), and at -40 C at fast_hot (1.3286 V).
+
+CI runs the 1 us ramp at both temperature ends and the 1 us dips to 0.8 and 1.0 V at each corner's own temperature, where they are met. The misses stand in signoff/pending.

@@ -158,9 +158,9 @@ Each entry is a failure met while building the first cut at transistor level, wi
 | fastramp | not timed | 57 / 53 |
 | fastdip | not timed | 94 / 68 |
 
-## Overshoot on a 100 us supply ramp when hot
+## Overshoot on supply edges when hot
 
-- **Failed:** with the start-up's supply detector, a power-on ramp of 100 us peaks at 1.3706 / 1.4026 / 1.3362 V at tt / slow_cold / fast_hot and 85 C. The 1 us, 10 us and 1 ms ramps stay below 1.26 V at both temperature ends.
-- **Cause:** not found yet. The peak appears only at 85 C, where the detector clears at the lowest supply (about 1.7 V at ff and 85 C), so the hold may end while the supply still rises too fast for the loop to follow.
-- **Fix:** none yet. The case stands in signoff/pending.
-- **Run:** `make -j3 edges` at commit d457d0a.
+- **Failed:** with the start-up's supply detector, `make edges` gives peaks above 1.32 V at 85 C: a 100 us power-on ramp at 1.3706 / 1.4026 / 1.3362 V at tt / slow_cold / fast_hot, the 1 us dips to 0.8 and 1.0 V at 1.4017 V (tt) and 1.4323 V (slow_cold), and the 1 us dips to 0.7 and 1.7 V at 1.402 V (tt) and 1.3727 V (fast_hot). The 1 us dip to 0.7 V at fast_hot and -40 C gives 1.3286 V. The 1 us, 10 us and 1 ms ramps and every 10 us edge stay below 1.26 V.
+- **Cause:** not found yet. The misses gather at 85 C, where the detector clears at the lowest supply (about 1.7 V at ff and 85 C), so the hold may end while the supply still rises faster than the loop follows.
+- **Fix:** none yet. The cases stand in signoff/pending.
+- **Run:** `make -j3 edges` at commit d457d0a (Crossing runs, Ramps and dips).
