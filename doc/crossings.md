@@ -36,6 +36,32 @@ The highest start-up peak over the extra temperatures was 1.2585 V (ff_slow_pass
 
 No block stopped working at a crossing, and no run failed to give a value. `make crossings` exits non-zero only for a run that gives no value. In the recorded run it also stopped on the supply-current figure of fast_hot_low, which an earlier form of the target counted as a failure.
 
+
+## After the headroom sizes and the supply detector
+
+`make -j3 crossings` ran again at commit d457d0a, with the two review crossings ff_cold_high_slow_res (ff, -40 C, 3.6 V, rppd wcs) and ss_hot_low_fast_res (ss, 85 C, 3.0 V, rppd bcs) and the skewed MOS crossings sf_hot, fs_hot (85 C, 3.6 V), sf_cold and fs_cold (-40 C, 3.0 V), where only loop and headroom run. A dash marks a bench that the target does not run there. testpad at ff_slow_passives had not finished when this record was written and gives no figure here.
+
+| Figure | ss_hot_low | ff_cold_low | fast_hot_low | ss_fast_passives | ff_slow_passives | ff_cold_high_slow_res | ss_hot_low_fast_res | sf_hot | fs_hot | sf_cold | fs_cold |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| headroom.least_headroom_mv | 239.78 | 170.25 | 211.04 | 204.82 | 227.03 | 178.1 | 212.31 | 172.12 | 254.12 | 171.59 | 165.97 |
+| loop.pm_deg | 70.585 | 65.231 | 67.97 | 67.525 | 69.47 | 66.537 | 69.454 | 69.215 | 69.725 | 66.299 | 66.938 |
+| loop.tdc_db | 45.595 | 47.047 | 44.446 | 46.494 | 47.331 | 47.778 | 44.372 | 44.289 | 45.519 | 47.515 | 47.494 |
+| loop.p2_ratio | 3.514 | 2.6884 | 3.6606 | 2.8982 | 3.3606 | 2.6615 | 3.1738 | 3.8038 | 3.3876 | 3.0592 | 3.1303 |
+| loop.z_ratio | 16.028 | 20.215 | 16.593 | 18.833 | 16.751 | 20.355 | 17.867 | 16.569 | 15.894 | 23.195 | 21.983 |
+| noise.vn_10k_nv | 262.81 | 184.76 | 240.49 | 222.42 | 228.6 | 196.37 | 248.48 | - | - | - | - |
+| startup.vout_v | 1.2072 | 1.1952 | 1.1942 | 1.1956 | 1.2063 | 1.1961 | 1.2028 | - | - | - | - |
+| startup.idd_ua | 107.23 | 85.65 | 131.13 | 110.13 | 90.562 | 70.994 | 130.78 | - | - | - | - |
+| startup.vref_peak_v | 1.2259 | 1.1952 | 1.2108 | 1.2012 | 1.2074 | 1.2504 | 1.2224 | - | - | - | - |
+| testpad.vbe_err_uv | 116.4 | 126.6 | 93.1 | 109.3 | - | 154.2 | 95 | - | - | - | - |
+| testpad.vref_err_uv | 422 | 324 | 332 | 328 | - | 397 | 336 | - | - | - | - |
+| testpad.select_vref_pct | 0.01897..0.53993 | 0.017989..0.49649 | 0.015241..0.55646 | 0.020325..0.54385 | - | 0.017557..0.4568 | 0.019039..0.57515 | - | - | - | - |
+
+The select_vref_pct cell gives the least and the largest departure over the four selection frames. headroom ran on the schematic core.
+
+- noise_10k_stretch misses at ss_hot_low (262.8 nV/rtHz, 253.3 before the mirror was resized) against the stretch row's 250, which gates nothing. ss_hot_low_fast_res gives 248.5. It stays in signoff/pending.
+- Supply current is 131.1 uA at fast_hot_low and 130.8 uA at ss_hot_low_fast_res, against the specification's 120 uA at the typical corner alone.
+- Every other row holds at every crossing run, loop_gain_dc included (least 44.3 dB at sf_hot), and the least VDS - VDSAT over the amplifier and bias devices is 166 mV (fs_cold).
+
 ## Ramps and dips
 
 `make -j3 edges` at commit d457d0a ran fastramp with ramps of 1 us, 10 us, 100 us and 1 ms, and fastdip with dips to 0.8 then 1.0 V and to 0.7 then 1.7 V, each with 1 us and 10 us edges, at tt, slow_cold and fast_hot, each at -40 and 85 C, with the drawn core from its extracted netlist. The figure is vref's highest value in volts (limit 1.32 V), and for the dips the recovery in parentheses (largest departure from the final value from 50 us after each return, limit 1 %).
