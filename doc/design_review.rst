@@ -286,7 +286,8 @@ is planned and no result exists.
        Design failures, Bias mirror near triode when hot.
      - headroom (schematic core): least VDS - VDSAT over the amplifier and
        bias devices 216 / 167 / 211 mV at tt / slow_cold / fast_hot (M8,
-       M8, M2), 166 mV over the nine crossings (M8 at fs_cold).
+       M8, M2), 166 mV over the eleven crossings of ``make crossings``
+       at commit d457d0a (fs_cold).
    * - R18
      - The pad reaches its nodes through 200 and 300 kOhm, so a 100 MOhm
        meter reads vref 3.6 mV low, and the benches loaded the pad with
