@@ -1,4 +1,4 @@
-.subckt agref_startup vdd vss vc2 pbias d1 d2
+.subckt agref_startup vdd vss vc2 pbias d1 d2 hold
 
 * SECTION ORDER
 * Keep the sections in this order. ngspice's sparse solver keeps the pivot
