@@ -12,8 +12,8 @@ rsupl vsupl vddl 10
 * vb opens the loop there, and one that does not runs it closed.
 xcore vdd 0 vref va vb vc2 tail d1 d2 agref_core
 xamp vdd 0 vref tail d1 d2 pbias pcas agref_amp
-xbias vdd 0 vc2p pbias pcas vptat agref_bias
-xstartup vdd 0 vc2p pbias d1 d2 hold agref_startup
+xbias vdd 0 vc2p pbias pcas ncg vptat agref_bias
+xstartup vdd 0 vc2p pbias pcas ncg vref d1 d2 hold agref_startup
 xtmux vdd vddl 0 vc2p vptat vref 0 0 0 atest agref_tmux
 vload vc2 vc2p 0
 

@@ -16,7 +16,7 @@ let vce_q1_v = v(xdut.va)
 let vce_q2_v = v(xdut.vc2)
 let vce_q3_v = v(xdut.xbias.nq3)
 let vce_q14_v = v(xdut.xbias.nq14)
-let vce_qs_v = v(xdut.xstartup.sdet)
+let vce_qs_v = v(xdut.xstartup.nqs)
 print vce_q1_v vce_q2_v vce_q3_v vce_q14_v vce_qs_v
 ac dec 10 100 10meg
 meas ac gain_10k find vdb(vref) at=10k

@@ -14,8 +14,10 @@ meas tran vout_v find v(vref) at=1.2m
 meas tran vr3_end find v(xdut.vb) at=1.2m
 meas tran vc2_end find v(xdut.vc2) at=1.2m
 meas tran vref_peak max v(vref) from=0 to=1.2m
+meas tran qs_vce_most max v(xdut.xstartup.nqs) from=0 to=1.2m
 let vr3_mv = 1000*(vr3_end - vc2_end)
 let vref_peak_v = vref_peak
-print vr3_mv vref_peak_v
+let qs_vce_max_v = qs_vce_most
+print vr3_mv vref_peak_v qs_vce_max_v
 .endc
 .end

@@ -15,10 +15,12 @@ meas tran vr3_end find v(xdut.vb) at=150u
 meas tran vc2_end find v(xdut.vc2) at=150u
 meas tran idd_avg avg i(vsup) from=140u to=150u
 meas tran vref_peak max v(vref) from=0 to=150u
+meas tran qs_vce_most max v(xdut.xstartup.nqs) from=0 to=150u
 let idd_ua = -1e6*idd_avg
 let vr3_mv = 1000*(vr3_end - vc2_end)
 let vref_peak_v = vref_peak
-print idd_ua vr3_mv vref_peak_v
+let qs_vce_max_v = qs_vce_most
+print idd_ua vr3_mv vref_peak_v qs_vce_max_v
 
 * ENTRY INTO THE BAND
 * The last time vref comes within 1 % of its value at the end and stays there

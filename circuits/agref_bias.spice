@@ -1,4 +1,4 @@
-.subckt agref_bias vdd vss vc2 pbias pcas vptat
+.subckt agref_bias vdd vss vc2 pbias pcas ncg vptat
 
 * CORE CURRENT SENSE
 * Q3 is one 16-unit cluster at vc2, so it carries 16/128 of a branch (1.25 uA)
