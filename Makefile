@@ -105,33 +105,54 @@ build/crossings/headroom.%.log: all
 	  || echo "CROSSING FAILED: headroom at $* gave no value" >> $@.part
 	mv $@.part $@
 
-# power-on ramps and supply dips at the edges of the ranges, which CI runs
-# only as the 1 us ramp and the 0.8 and 1.0 V dips with 1 us edges;
-# doc/crossings.md keeps their figures
+# power-on ramps and supply dips over the specification's ranges, which CI runs
+# only at the rows' own points; agref/edges.py writes the record into
+# doc/crossings.md. A narrower sweep overrides the lists and writes elsewhere:
+# make edges EDGE_CORNERS=tt EDGE_TEMPS=85 EDGE_RAMPS="10u 100u" EDGE_EDGES=1u EDGE_DIPS=0.7_0.8 EDGE_DOC=build/edges.md
 EDGE_CORNERS := tt slow_cold fast_hot
-EDGE_RUNS := $(foreach corner,$(EDGE_CORNERS),build/edges/fastramp.$(corner).log build/edges/fastdip.$(corner).log)
+EDGE_TEMPS := -40 85
+EDGE_RAMPS := 1u 2u 3u 5u 7u 10u 20u 30u 50u 70u 100u 200u 300u 500u 700u 1m
+EDGE_EDGES := 1u 2u 5u 10u
+EDGE_DOC := doc/crossings.md
 
-edges: $(EDGE_RUNS)
-	cat $^ | grep -v '^Not a sign-off' > build/edges.log
-	cat build/edges.log
-	# a missed row is recorded in doc/crossings.md; a run that gave no value fails here
-	! grep -q 'gave no value' build/edges.log
+# fastdip makes two dips in one run, so the levels go in pairs (FIRST_SECOND)
+EDGE_DIPS := 0.5_0.6 0.7_0.8 0.9_1.0 1.1_1.2 1.3_1.4 1.5_1.6 1.7_1.8 1.9_2.0 2.2_2.4 2.6_2.8
 
-build/edges/fastramp.%.log: all
-	mkdir -p build/edges
-	signoff sim signoff/agref.toml fastramp --corner $* --samples 0 --at ramp=1u,10u,100u,1m --at temp=-40,85 \
-	  --out build/scratch/edges/fastramp.$* > $@.part 2>&1 || echo "EDGE ROW MISSED OR RUN FAILED: fastramp at $*" >> $@.part
-	test "$$(grep -c 'fast_ramp_peak_v=' $@.part)" = 8 || echo "EDGE RUN FAILED: fastramp at $* gave no value for some runs" >> $@.part
+EDGE_RAMP_RUNS := $(foreach corner,$(EDGE_CORNERS),$(foreach temp,$(EDGE_TEMPS),$(foreach ramp,$(EDGE_RAMPS),\
+  build/edges/fastramp/$(corner)/$(temp)/$(ramp).log)))
+EDGE_DIP_RUNS := $(foreach corner,$(EDGE_CORNERS),$(foreach temp,$(EDGE_TEMPS),$(foreach edge,$(EDGE_EDGES),\
+  $(foreach dips,$(EDGE_DIPS),build/edges/fastdip/$(corner)/$(temp)/$(edge)/$(dips).log))))
+part = $(word $(1),$(subst /, ,$(2)))
+level = $(word $(1),$(subst _, ,$(2)))
+
+# the record names the commit, and says so when the circuits or benches differ from it
+EDGE_COMMIT = $(shell git rev-parse --short HEAD)
+EDGE_CHANGED = $(if $(shell git status --porcelain -- circuits benches layout rtl signoff),--uncommitted)
+
+# each run is one simulation in its own folder, so `make -j6 edges` runs six at once
+edges: $(EDGE_RAMP_RUNS) $(EDGE_DIP_RUNS)
+	$(PYTHON) -m agref.edges --doc $(EDGE_DOC) --commit $(EDGE_COMMIT) $(EDGE_CHANGED) \
+	  --command 'make edges $(MAKEOVERRIDES)' $^
+
+# signoff sim exits non-zero on a missed row, which the record reports, so only
+# a run without its figures stops make. Its log stays behind as .part.
+build/edges/fastramp/%.log: all
+	mkdir -p $(@D)
+	signoff sim signoff/agref.toml fastramp --corner $(call part,1,$*) --samples 0 \
+	  --at temp=$(call part,2,$*) --at ramp=$(call part,3,$*) \
+	  --out build/scratch/edges/fastramp/$* > $@.part 2>&1 || true
+	grep -q '^fastramp .*fast_ramp_peak_v=[-0-9.]' $@.part \
+	  || { echo "EDGE RUN FAILED: fastramp $* gave no value, see $@.part"; exit 1; }
 	mv $@.part $@
 
-build/edges/fastdip.%.log: all
-	mkdir -p build/edges
-	for dips in "first=0.8 second=1.0" "first=0.7 second=1.7"; do \
-	  set -- $$dips; \
-	  signoff sim signoff/agref.toml fastdip --corner $* --samples 0 --at $$1 --at $$2 --at edge=1u,10u --at temp=-40,85 \
-	    --out build/scratch/edges/fastdip.$*.$${1#first=} >> $@.part 2>&1 || echo "EDGE ROW MISSED OR RUN FAILED: fastdip $$dips at $*" >> $@.part; \
-	done
-	test "$$(grep -c 'fast_dip_peak_v=' $@.part)" = 8 || echo "EDGE RUN FAILED: fastdip at $* gave no value for some runs" >> $@.part
+build/edges/fastdip/%.log: all
+	mkdir -p $(@D)
+	signoff sim signoff/agref.toml fastdip --corner $(call part,1,$*) --samples 0 \
+	  --at temp=$(call part,2,$*) --at edge=$(call part,3,$*) \
+	  --at first=$(call level,1,$(call part,4,$*)) --at second=$(call level,2,$(call part,4,$*)) \
+	  --out build/scratch/edges/fastdip/$* > $@.part 2>&1 || true
+	grep -q '^fastdip .*second_dip_recovery_pct=[-0-9.]' $@.part \
+	  || { echo "EDGE RUN FAILED: fastdip $* gave no value, see $@.part"; exit 1; }
 	mv $@.part $@
 
 # review runs, which no row judges. The skewed-pair runs patch a copy, and the

@@ -23,7 +23,8 @@ vsupl vsupl 0 {vddl}
 .include ../build/reset_frames.spice
 
 .control
-tran 0.1u $&tstop 0 0.1u
+save v(vref)
+tran 0.5u $&tstop 0 0.5u
 
 * PEAKS
 meas tran first_peak max v(vref) from=$&dip1 to=$&dip2
@@ -40,10 +41,11 @@ meas tran first_low min v(vref) from=$&calm1 to=$&dip2
 meas tran second_final find v(vref) at=$&last
 meas tran second_high max v(vref) from=$&calm2 to=$&last
 meas tran second_low min v(vref) from=$&calm2 to=$&last
-let first_recovery = max(first_high - first_final, first_final - first_low) / first_final
-let second_recovery = max(second_high - second_final, second_final - second_low) / second_final
-let fast_dip_recovery_pct = 100*max(first_recovery, second_recovery)
+let first_dip_recovery_pct = 100*max(first_high - first_final, first_final - first_low) / first_final
+let second_dip_recovery_pct = 100*max(second_high - second_final, second_final - second_low) / second_final
+let fast_dip_recovery_pct = max(first_dip_recovery_pct, second_dip_recovery_pct)
 let vout_v = second_final
-print first_dip_peak_v second_dip_peak_v fast_dip_peak_v fast_dip_recovery_pct vout_v
+print first_dip_peak_v second_dip_peak_v first_dip_recovery_pct second_dip_recovery_pct
+print fast_dip_peak_v fast_dip_recovery_pct vout_v
 .endc
 .end

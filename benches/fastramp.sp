@@ -5,7 +5,9 @@ agref start-up on a fast supply ramp
 .param vdd=3.3 vddl=1.2 ramp=1u
 .csparam tstop={ramp+60u}
 .csparam last={ramp+59.9u}
-.csparam step={max(0.1u, ramp/1000)}
+* A thousandth of the ramp, at least 0.5 us. Steps of 5 us on the 1 ms ramp
+* stop on timestep too small.
+.csparam step={max(0.5u, ramp/1000)}
 vsup vsup 0 pwl(0 0 {ramp} {vdd})
 vsupl vsupl 0 {vddl}
 
@@ -14,6 +16,7 @@ vsupl vsupl 0 {vddl}
 .include ../build/reset_frames.spice
 
 .control
+save v(vref)
 tran $&step $&tstop 0 $&step
 meas tran vout_v find v(vref) at=$&last
 meas tran vref_peak max v(vref) from=0 to=$&tstop

@@ -107,7 +107,7 @@ The project needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice, Yosys (with read
 | `make check` | runs the pytest cases and `signoff run` on every configuration in `signoff/` (agref.toml and core.toml), after printing `signoff/pending` |
 | `make review` | runs the review benches of the design review and the skewed-pair start-up runs |
 | `make crossings` | runs startup, loop, noise and testpad at the crossings of `crossings/crossings.toml`, loop at its skewed MOS crossings and the headroom bench at all of them, which CI does not run (`make -j3 crossings` runs three at once) |
-| `make edges` | runs power-on ramps of 1 us to 1 ms and supply dips to 0.7, 0.8, 1.0 and 1.7 V with 1 us and 10 us edges at the three sign-off corners and -40 and 85 C, which CI runs only in part (`make -j3 edges` runs three at once) |
+| `make edges` | runs power-on ramps of 1 us to 1 ms and supply dips to 0.5 to 2.8 V with 1 to 10 us edges at the three sign-off corners and -40 and 85 C, one run each, and writes the worst cases into `doc/crossings.md` with `agref/edges.py`. CI runs only the rows' own points (`make -j6 edges` runs six at once) |
 | `make picture` | redraws `doc/core_layout.png` from the drawn core |
 | `make datasheet` | after a finished `signoff run signoff/agref.toml`, remakes the plots, `doc/datasheet.md`, the summary above and `doc/test_limits.md` from its run folders |
 
@@ -144,7 +144,7 @@ The benches that rest on an operating point (noise, tc, psrr, loop) print vr3_mv
 | rtl/ | the test register, its self-checking testbench and its Yosys script |
 | benches/ | ngspice decks; `register_frames.py` writes the register's frames and their load times to `build/testpad_frames.spice` and `build/reset_frames.spice`; `tar_rtl.py` runs the register's testbench on the RTL, the Yosys netlist and the routed netlist |
 | layout/ | the klayout.db script of the core (`core.py`) and its three parts, the extraction post-step and the picture script |
-| agref/ | measurement code (box TC, settling, loop fit, noise shares), the model of errors and noise and its bench, the tester's limits, the register netlist writer |
+| agref/ | measurement code (box TC, settling, loop fit, noise shares), the model of errors and noise and its bench, the tester's limits, the register netlist writer, the record of `make edges` |
 | flow/ | the register's configuration of the stock OpenROAD flow, its constraints and its timing script |
 | signoff/ | the configurations (agref.toml, core.toml), the copies of the specification's limits, the pending list |
 | crossings/ | the configuration of the crossing runs |

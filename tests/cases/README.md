@@ -10,3 +10,5 @@
 | tar_small.json | a small Yosys JSON netlist of agref_tar with six cells, typed in |
 | tar_cells.spice | `.subckt` lines of those cells in the kit's port order, typed in |
 | tar_small.spice | the subcircuit that `agref/tar_spice.py` must write from the two files above |
+| edges_ramp.log, edges_dip.log | logs of `signoff sim` for fastramp (70 us ramp) and fastdip (1.7 and 1.8 V, 2 us edges) at tt and 85 C, as `make edges` keeps them |
+| edges_failed.log, edges_none.log, edges_empty.log | logs that give no value, typed in: a run that ngspice stopped, figures printed as none, and a `signoff` error before any run |
