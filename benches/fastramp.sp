@@ -5,9 +5,9 @@ agref start-up on a fast supply ramp
 .param vdd=3.3 vddl=1.2 ramp=1u
 .csparam tstop={ramp+60u}
 .csparam last={ramp+59.9u}
-* A thousandth of the ramp, at least 0.5 us. Steps of 5 us on the 1 ms ramp
-* stop on timestep too small.
-.csparam step={max(0.5u, ramp/1000)}
+* A thousandth of the ramp, at least 0.1 us. Steps of 0.5 us stopped on the 1 us ramp at
+* fast_hot and 85 C, and steps of 5 us on the 1 ms ramp, on timestep too small.
+.csparam step={max(0.1u, ramp/1000)}
 vsup vsup 0 pwl(0 0 {ramp} {vdd})
 vsupl vsupl 0 {vddl}
 
@@ -16,11 +16,13 @@ vsupl vsupl 0 {vddl}
 .include ../build/reset_frames.spice
 
 .control
-save v(vref)
+save v(vref) v(xdut.xstartup.nqs)
 tran $&step $&tstop 0 $&step
 meas tran vout_v find v(vref) at=$&last
 meas tran vref_peak max v(vref) from=0 to=$&tstop
+meas tran qs_vce_most max v(xdut.xstartup.nqs) from=0 to=$&tstop
 let fast_ramp_peak_v = vref_peak
-print vout_v fast_ramp_peak_v
+let qs_vce_max_v = qs_vce_most
+print vout_v fast_ramp_peak_v qs_vce_max_v
 .endc
 .end

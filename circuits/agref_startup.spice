@@ -1,4 +1,4 @@
-.subckt agref_startup vdd vss vc2 pbias pcas ncg vref d1 d2 hold
+.subckt agref_startup vdd vss vc2 pbias ncg d1 d2 hold
 
 * SECTION ORDER
 * Keep the sections in this order. ngspice's sparse solver keeps the pivot
@@ -14,23 +14,24 @@ xmsup supply_ok vc2 vdd vdd sg13_hv_pmos w=0.3u l=20u
 xmsink supply_ok vdd vss vss sg13_hv_nmos w=0.3u l=200u    $ 0.5 uA at 3.3 V
 
 * FIRST-STAGE SHORT
-* While hold is high, Mk2 and Mk2p short the first stage's outputs rather
-* than clamping d1 to vss (a transmission gate, because the NMOS alone barely
+* While hold is high, and for a few microseconds after it, Mk2 and Mk2p short
+* the first stage's outputs rather than clamping d1 to vss (a transmission gate, because the NMOS alone barely
 * conducts below 1.5 V of supply). M6 then copies the tail as M4 does, the
 * amplifier's offset has no say and d1 cannot wind up.
 xmk2 d1 short_n d2 vss sg13_hv_nmos w=2u l=1u    $ holds d1 at d2 against M3 while the supply returns
 xmk2p d1 short_p d2 vdd sg13_hv_pmos w=4u l=1u
 
 * SOFT RELEASE
-* The short closes with hold at once. After hold, short_n falls at once to
-* about ncg + |Vtp|, where Mk2 starts to weaken, and then ramps down on a
-* current taken from the bias, while short_p ramps up. The short opens over
-* several microseconds, and while the loop takes over it holds the first
-* stage's swing to what the error needs, so d1 cannot wind down to vss.
+* The short closes with hold at once but opens over several microseconds.
+* As release rises, the knee pulls short_n down to about ncg + |Vtp|, where
+* Mk2 starts to weaken, and a current from the bias then ramps it on down,
+* while short_p ramps up. Opened at once, the short let the amplifier wind d1
+* down to vss whenever the hold ended with vref still far below its value
+* (1.37 V on a 100 us ramp at 85 C).
 xmsnu short_n release vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmsnd nsn release vss vss sg13_hv_nmos w=0.5u l=0.5u
-xmsni short_n ncg nsn vss sg13_hv_nmos w=0.3u l=40u    $ about 0.2 uA from ncg
-xmsnk nsn ncg short_n vdd sg13_hv_pmos w=1u l=0.5u    $ knee, fast down to ncg + |Vtp|
+xmsni short_n ncg nsn vss sg13_hv_nmos w=0.3u l=40u    $ about 0.2 uA, 0.13 V/us on xcsn
+xmsnk nsn ncg short_n vdd sg13_hv_pmos w=1u l=0.5u    $ knee
 xcsn short_n vss cap_cmim w=28u l=28u    $ 1.2 pF
 xmspd short_p hold vss vss sg13_hv_nmos w=0.5u l=0.5u
 xmspu nsp hold vdd vdd sg13_hv_pmos w=1u l=0.5u
@@ -54,7 +55,7 @@ xcdelay vss release vss vss sg13_hv_nmos w=10u l=9u    $ gate capacitor, 0.39 pF
 * hold ends. A long NMOS driven by hold alone either took 4 uA at 3.0 V (M7
 * at four times its current, 1.35 V on a 1 us ramp) or, made weak enough,
 * left the core creeping up to 2 V of supply on a 1 ms ramp.
-xrk short_n kick_gate vss rppd w=0.5u l=984u    $ 500k, fades with the short
+xrk hold kick_gate vss rppd w=0.5u l=984u    $ 500k
 xmkd kick_gate kick_gate vss vss sg13_hv_nmos w=3u l=2u
 xmk1 pbias kick_gate vss vss sg13_hv_nmos w=0.3u l=2u    $ a tenth of Mkd
 
@@ -63,15 +64,13 @@ xwsdet sdet vss cparasitic c=10f
 xwrun run vss cparasitic c=5f
 xwnhys nhys vss cparasitic c=2f
 xwsupply supply_ok vss cparasitic c=5f
-xwbok bok vss cparasitic c=5f
-xwnrm nrm vss cparasitic c=2f
-xwnrd nrd vss cparasitic c=5f
 xwrequest request vss cparasitic c=5f
 xwnreq nreq vss cparasitic c=2f
 xwrelease release vss cparasitic c=5f
 xwhold hold vss cparasitic c=10f
-xwhold_b hold_b vss cparasitic c=5f
 xwkick kick_gate vss cparasitic c=5f
+xwnsn nsn vss cparasitic c=2f
+xwnsp nsp vss cparasitic c=2f
 xwnqs nqs vss cparasitic c=5f
 
 * DETECTOR
@@ -85,11 +84,9 @@ xmh sdet run nhys vdd sg13_hv_pmos w=0.5u l=0.5u    $ hysteresis switch
 xmi1n run sdet vss vss sg13_hv_nmos w=0.5u l=0.5u
 xmi1p run sdet vdd vdd sg13_hv_pmos w=1u l=0.5u
 
-* HOLD BUFFERS
+* HOLD BUFFER
 xmhn hold release vss vss sg13_hv_nmos w=0.5u l=0.5u
 xmhp hold release vdd vdd sg13_hv_pmos w=1u l=0.5u
-xmhbn hold_b hold vss vss sg13_hv_nmos w=0.5u l=0.5u
-xmhbp hold_b hold vdd vdd sg13_hv_pmos w=1u l=0.5u
 
 * HOLD REQUEST
 * request is high while the core is at zero current (run low) or the supply is low
