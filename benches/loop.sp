@@ -22,7 +22,7 @@ xamp vdd 0 aout tail d1 d2 pbias pcas agref_amp
 xbias vdd 0 vc2 pbias pcas vptat agref_bias
 xstartup vdd 0 vc2 pbias d1 d2 hold agref_startup
 xtar vddl 0 sclk sdi sload rst_n en_vbe en_ptat en_vref sdo agref_tar
-xtmux vdd vddl 0 vc2 vptat vref en_vbe en_ptat en_vref atest agref_tmux
+xtmux vdd vddl 0 vc2 vptat vref en_vbe en_ptat en_vref hold atest agref_tmux
 
 * PROBE
 vprobe vref aout dc 0 ac 1

@@ -8,5 +8,5 @@ xstartup vdd vss vc2 pbias d1 d2 hold agref_startup
 
 * TEST ACCESS
 xtar vddl vss sclk sdi sload rst_n en_vbe en_ptat en_vref sdo agref_tar
-xtmux vdd vddl vss vc2 vptat vref en_vbe en_ptat en_vref atest agref_tmux
+xtmux vdd vddl vss vc2 vptat vref en_vbe en_ptat en_vref hold atest agref_tmux
 .ends agref

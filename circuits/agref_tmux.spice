@@ -32,17 +32,24 @@ xwout_b out_b vss cparasitic c=5f
 * TURN-ON DELAY
 * A source's switch closes 6 to 14 us after its enable and opens within
 * 20 ns, so every change of selection leaves a gap in which the pad is held
-* near VBE before the next node sees it.
-.subckt agref_tmux_delay vdd vss on gate_n gate_p
+* near VBE before the next node sees it. The start-up's hold opens the switch
+* at once and empties the delay, so the switch closes 6 to 14 us after the
+* hold ends as after a fresh selection.
+.subckt agref_tmux_delay vdd vss on hold hold_b gate_n gate_p
 
 xslow_n1 slow on nslow vss sg13_hv_nmos w=0.3u l=200u    $ two in series, sets the delay with xhold
 xslow_n2 nslow on vss vss sg13_hv_nmos w=0.3u l=200u
 xslow_p slow on vdd vdd sg13_hv_pmos w=1u l=0.45u    $ empties the delay at once when the source is deselected
 xhold slow vdd cap_cmim w=28u l=28u    $ 1.2 pF, to vdd so that slow follows a vdd ramp and the switch stays open
+xslow_hold slow hold_b vdd vdd sg13_hv_pmos w=1u l=0.45u
 
 * SWITCH GATES
+* gate_n is the NOR of slow and hold. A fast vdd fall couples slow below vss,
+* which turns xgate_p fully on, so hold must pull gate_n down on its own.
 xgate_n gate_n slow vss vss sg13_hv_nmos w=0.5u l=0.45u
-xgate_p gate_n slow vdd vdd sg13_hv_pmos w=1u l=0.45u
+xgate_hold_n gate_n hold vss vss sg13_hv_nmos w=0.5u l=0.45u
+xgate_p gate_n slow ngate vdd sg13_hv_pmos w=1u l=0.45u
+xgate_hold_p ngate hold vdd vdd sg13_hv_pmos w=1u l=0.45u
 xinv_n gate_p gate_n vss vss sg13_hv_nmos w=0.5u l=0.45u
 xinv_p gate_p gate_n vdd vdd sg13_hv_pmos w=1u l=0.45u
 
@@ -51,6 +58,7 @@ xwslow slow vss cparasitic c=3f
 xwnslow nslow vss cparasitic c=1f
 xwgate_n gate_n vss cparasitic c=3f
 xwgate_p gate_p vss cparasitic c=3f
+xwngate ngate vss cparasitic c=1f
 .ends agref_tmux_delay
 
 * TEST MULTIPLEXER
@@ -62,15 +70,23 @@ xwgate_p gate_p vss cparasitic c=3f
 * halves the net charge that the path puts on the core node when it switches.
 * A core node held above vdd, which cannot happen while the core runs from
 * vdd, turns that PMOS on and forward biases its junction into the n-well.
-.subckt agref_tmux vdd vddl vss vc2 vptat vref en_vbe en_ptat en_vref atest
+.subckt agref_tmux vdd vddl vss vc2 vptat vref en_vbe en_ptat en_vref hold atest
 
 * ENABLES
 xls_vbe vdd vddl vss en_vbe on_vbe off_vbe agref_tmux_ls
 xls_ptat vdd vddl vss en_ptat on_ptat off_ptat agref_tmux_ls
 xls_vref vdd vddl vss en_vref on_vref off_vref agref_tmux_ls
-xdelay_vbe vdd vss on_vbe gn_vbe gp_vbe agref_tmux_delay
-xdelay_ptat vdd vss on_ptat gn_ptat gp_ptat agref_tmux_delay
-xdelay_vref vdd vss on_vref gn_vref gp_vref agref_tmux_delay
+xdelay_vbe vdd vss on_vbe hold hold_b gn_vbe gp_vbe agref_tmux_delay
+xdelay_ptat vdd vss on_ptat hold hold_b gn_ptat gp_ptat agref_tmux_delay
+xdelay_vref vdd vss on_vref hold hold_b gn_vref gp_vref agref_tmux_delay
+
+* START-UP HOLD
+* While the start-up holds the loop, every switch and the hand-over hold stay
+* off. A switch that closed on a half-started core pushed 1 uA into vc2 from
+* the held pad and set the core back to zero current.
+xhinv_n hold_b hold vss vss sg13_hv_nmos w=0.5u l=0.5u
+xhinv_p hold_b hold vdd vdd sg13_hv_pmos w=1u l=0.5u
+xwhold_b hold_b vss cparasitic c=5f
 
 * VC2 PATH
 xriso_vbe vc2 sw_vbe vss rppd w=0.5u l=393.5u    $ 200 kOhm at 260 ohm/sq, tau 10 us with 50 pF
@@ -110,10 +126,12 @@ xwatest atest vss cparasitic c=50f
 * the VBE of 32 units fed 10 uA from vdd, about 40 mV above vc2. A pad
 * charged from 0 V through Riso drew 3 uA from vc2 and lifted vref 5 %, and a
 * pad at vref pushed the same into vc2 and pulled vref 5 % low.
-xhon_p1 hon_p1 idle vdd vdd sg13_hv_pmos w=1u l=0.5u    $ four in series
+xhon_p0 hon_p0 hold vdd vdd sg13_hv_pmos w=1u l=0.5u    $ five in series
+xhon_p1 hon_p1 idle hon_p0 vdd sg13_hv_pmos w=1u l=0.5u
 xhon_p2 hon_p2 gn_vbe hon_p1 vdd sg13_hv_pmos w=1u l=0.5u
 xhon_p3 hon_p3 gn_ptat hon_p2 vdd sg13_hv_pmos w=1u l=0.5u
 xhon_p4 hold_on gn_vref hon_p3 vdd sg13_hv_pmos w=1u l=0.5u
+xhon_n0 hold_on hold vss vss sg13_hv_nmos w=0.5u l=0.5u
 xhon_n1 hold_on idle vss vss sg13_hv_nmos w=0.5u l=0.5u
 xhon_n2 hold_on gn_vbe vss vss sg13_hv_nmos w=0.5u l=0.5u
 xhon_n3 hold_on gn_ptat vss vss sg13_hv_nmos w=0.5u l=0.5u
@@ -123,6 +141,7 @@ xhoff_p hold_off hold_on vdd vdd sg13_hv_pmos w=1u l=0.45u
 xhcap hold_on vss cap_cmim w=5u l=5u    $ holds the gate low while vdd ramps
 xwhold_on hold_on vss cparasitic c=3f
 xwhold_off hold_off vss cparasitic c=3f
+xwhon_p0 hon_p0 vss cparasitic c=1f
 xwhon_p1 hon_p1 vss cparasitic c=1f
 xwhon_p2 hon_p2 vss cparasitic c=1f
 xwhon_p3 hon_p3 vss cparasitic c=1f
