@@ -4,11 +4,11 @@ export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff review crossings edges picture datasheet clean
+.PHONY: all check test signoff review review_supply_events crossings edges picture datasheet clean
 
 FLOW_NETLIST := build/flow/results/ihp-sg13g2/agref_tar/base/6_final.v
 
-all: build/agref_tar.spice build/testpad_frames.spice build/reset_frames.spice build/layout/agref_core.gds build/layout/agref_core_extracted.spice $(FLOW_NETLIST)
+all: build/agref_tar.spice build/testpad_frames.spice build/reset_frames.spice build/events_frames.spice build/vddl_frames.spice build/layout/agref_core.gds build/layout/agref_core_extracted.spice $(FLOW_NETLIST)
 
 build/layout/agref_core.gds: layout/core.py layout/npn_array.py layout/resistor_array.py layout/input_pair.py
 	$(KLAYOUT_PYTHON) layout/core.py build/layout
@@ -31,6 +31,14 @@ build/testpad_frames.spice: benches/register_frames.py
 build/reset_frames.spice: benches/register_frames.py
 	mkdir -p build
 	$(PYTHON) benches/register_frames.py --reset $@
+
+build/events_frames.spice: benches/register_frames.py
+	mkdir -p build
+	$(PYTHON) benches/register_frames.py --events $@
+
+build/vddl_frames.spice: benches/register_frames.py
+	mkdir -p build
+	$(PYTHON) benches/register_frames.py --vddl $@
 
 # The register's stock OpenROAD flow runs from build/flow, because it writes
 # scratch files into its working directory. signoff's tar_flow bench
@@ -137,7 +145,7 @@ build/edges/fastdip.%.log: all
 # review runs, which no row judges. The skewed-pair runs patch a copy, and the
 # skew moves vout by its offset times the noise gain, so the vout rows miss by
 # design. What is read is vr3_mv, which shows the core conducts.
-review: all
+review: all review_supply_events
 	signoff sim signoff/agref.toml vbe --corner tt
 	signoff sim signoff/agref.toml npn_mismatch --corner tt --samples 3
 	rm -rf build/review_skew
@@ -149,6 +157,32 @@ review: all
 	  signoff sim signoff/agref.toml $$bench --corner $$corner --schematic --samples 0 > $$bench.$$corner.log 2>&1; \
 	  grep "^$$bench" $$bench.$$corner.log; grep -q "^$$bench $$corner: .*vr3_mv=" $$bench.$$corner.log || exit 1; \
 	done; done
+
+# SUPPLY EVENTS WITH A SOURCE SELECTED
+# The ramp with VBE selected from 300 us to 3 ms at slow_cold with mismatch
+# samples, and the pad and level shifters through a loss of vddl. A row that
+# misses is recorded in doc/design_review.rst, and a run without its figures
+# fails here. CORES=N limits the cores of each signoff sim.
+CORES ?=
+SUPPLY_CORNERS := tt slow_cold fast_hot
+EVENT_RAMPS := 300u,1m,3m
+EVENT_SAMPLES := 10
+
+review_supply_events: all
+	mkdir -p build/review
+	signoff sim signoff/agref.toml events --corner slow_cold --samples $(EVENT_SAMPLES) --at ramp=$(EVENT_RAMPS) \
+	  $(if $(CORES),-j $(CORES)) --out build/review/events > build/review/events.log 2>&1 \
+	  || echo "SUPPLY EVENT ROW MISSED OR RUN FAILED: events" >> build/review/events.log
+	grep '^events\|MISSED' build/review/events.log
+	test "$$(grep -c '^events slow_cold.*ramp_peak_v=' build/review/events.log)" = 3
+	for corner in $(SUPPLY_CORNERS); do \
+	  signoff sim signoff/agref.toml vddlloss --corner $$corner --samples 0 $(if $(CORES),-j $(CORES)) \
+	    --out build/review/vddlloss.$$corner > build/review/vddlloss.$$corner.log 2>&1 \
+	    || echo "SUPPLY EVENT ROW MISSED OR RUN FAILED: vddlloss at $$corner"; \
+	  log=build/review/vddlloss.$$corner/spec/vddlloss/$$corner/run.log; \
+	  grep '^vref_[a-z]*_[a-z]* = \|^shifter_\|^pad_' $$log | sed "s/^/vddlloss $$corner: /"; \
+	  test "$$(grep -c '^shifter_[a-z_]* = \|^pad_[a-z_]* = ' $$log)" = 6 || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -56,3 +56,19 @@ def test_reset_only_holds_other_pins(tmp_path):
 def test_no_output_fails():
     done = subprocess.run([sys.executable, "benches/register_frames.py"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_events_load_vbe_once(tmp_path):
+    text = generated(tmp_path, "--events")
+    assert re.findall(r"^\.csparam t_select(\d)=([\d.]+)u$", text, re.M) == [("1", "6.50000")]
+
+
+def test_vddl_reset_follows_the_deck(tmp_path):
+    body = generated(tmp_path, "--vddl").split("vsclk nsclk")[0]
+    stamps = [(name, float(delay), float(level))
+              for name, delay, level in re.findall(r"\{(\w+)\+([\d.]+)u\} \{([\d.]+)\*vddl\}", body)]
+    low = [stamp for stamp in stamps if stamp[2] == 0.0]
+    assert stamps[0] == ("lost", pytest.approx(1.0), 1.0)
+    assert low[0] == ("lost", pytest.approx(1.005), 0.0)
+    assert low[-1] == ("back", pytest.approx(5.0), 0.0)
+    assert stamps[-1] == ("back", pytest.approx(5.005), 1.0)
