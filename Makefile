@@ -167,22 +167,30 @@ CORES ?=
 SUPPLY_CORNERS := tt slow_cold fast_hot
 EVENT_RAMPS := 300u,1m,3m
 EVENT_SAMPLES := 10
+VDDL_FIGURES := shifter_min_v shifter_after_v shifter_off_max_v pad_err_uv pad_drift_mv pad_end_mv
 
 review_supply_events: all
 	mkdir -p build/review
 	signoff sim signoff/agref.toml events --corner slow_cold --samples $(EVENT_SAMPLES) --at ramp=$(EVENT_RAMPS) \
 	  $(if $(CORES),-j $(CORES)) --out build/review/events > build/review/events.log 2>&1 \
 	  || echo "SUPPLY EVENT ROW MISSED OR RUN FAILED: events" >> build/review/events.log
-	grep '^events\|MISSED' build/review/events.log
-	test "$$(grep -c '^events slow_cold.*ramp_peak_v=' build/review/events.log)" = 3
 	for corner in $(SUPPLY_CORNERS); do \
 	  signoff sim signoff/agref.toml vddlloss --corner $$corner --samples 0 $(if $(CORES),-j $(CORES)) \
 	    --out build/review/vddlloss.$$corner > build/review/vddlloss.$$corner.log 2>&1 \
-	    || echo "SUPPLY EVENT ROW MISSED OR RUN FAILED: vddlloss at $$corner"; \
-	  log=build/review/vddlloss.$$corner/spec/vddlloss/$$corner/run.log; \
-	  grep '^vref_[a-z]*_[a-z]* = \|^shifter_\|^pad_' $$log | sed "s/^/vddlloss $$corner: /"; \
-	  test "$$(grep -c '^shifter_[a-z_]* = \|^pad_[a-z_]* = ' $$log)" = 6 || exit 1; \
+	    || echo "SUPPLY EVENT ROW MISSED OR RUN FAILED: vddlloss at $$corner" >> build/review/vddlloss.$$corner.log; \
 	done
+	grep '^events\|^row\|MISSED' build/review/events.log
+	for corner in $(SUPPLY_CORNERS); do \
+	  grep '^row\|MISSED' build/review/vddlloss.$$corner.log; \
+	  for figure in vref_peak_v vref_step_pct vref_recovery_pct $(VDDL_FIGURES); do \
+	    grep "^$$figure = " build/review/vddlloss.$$corner/spec/vddlloss/$$corner/run.log | sed "s/^/vddlloss $$corner: /"; \
+	  done; \
+	done
+	test "$$(grep -c '^events slow_cold ramp=[0-9a-z]*: .*ramp_peak_v=' build/review/events.log)" = 3
+	! grep -q 'runs\? failed\|gave no value' build/review/events.log build/review/vddlloss.*.log
+	for corner in $(SUPPLY_CORNERS); do for figure in $(VDDL_FIGURES); do \
+	  grep -q "^$$figure = " build/review/vddlloss.$$corner/spec/vddlloss/$$corner/run.log || exit 1; \
+	done; done
 
 clean:
 	rm -rf build

@@ -13,7 +13,6 @@ agref supply ramp and dip with VBE selected
 .csparam calm2={dip_back+50u}
 .csparam tstop={dip_back+80u}
 .csparam last={dip_back+79.9u}
-.csparam step={max(0.1u, ramp/500)}
 vsup vsup 0 pwl(0 0 {rise} 0 {up} {vdd} {dip} {vdd} {dip+1u} {low} {dip_back-1u} {low} {dip_back} {vdd})
 vsupl vsupl 0 {vddl}
 
@@ -24,7 +23,7 @@ vsupl vsupl 0 {vddl}
 .control
 save v(vref) v(vdd) v(atest) v(xdut.vc2) v(xdut.hold) v(xdut.xtmux.gn_vbe) v(xdut.xtmux.hold_on)
 + v(xdut.xtmux.xdelay_vbe.slow)
-tran 0.1u $&tstop 0 $&step
+tran 0.1u $&tstop 0 1u
 
 * PEAKS
 meas tran ramp_peak max v(vref) from=0 to=$&dip

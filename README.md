@@ -105,7 +105,7 @@ The project needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice, Yosys (with read
 |---|---|
 | `make` | synthesises the test register to sg13g2_stdcell with Yosys and writes its SPICE netlist to `build/agref_tar.spice` from Yosys's JSON netlist; places and routes it with the stock OpenROAD flow in `build/flow/` (remade only when the RTL or the flow's files change); draws the core to `build/layout/`, extracts it and turns self-heating off in its npn units; writes the register frames of the benches to `build/` |
 | `make check` | runs the pytest cases and `signoff run` on every configuration in `signoff/` (agref.toml and core.toml), after printing `signoff/pending` |
-| `make review` | runs the review benches of the design review and the skewed-pair start-up runs |
+| `make review` | runs the review benches of the design review, the skewed-pair start-up runs and `make review_supply_events`, which ramps vdd with VBE selected from 300 us to 3 ms at slow_cold with 10 mismatch samples and reads the pad and level shifters through a loss of vddl at the three corners (`CORES=N` limits the cores of each run) |
 | `make crossings` | runs startup, loop, noise and testpad at the crossings of `crossings/crossings.toml`, loop at its skewed MOS crossings and the headroom bench at all of them, which CI does not run (`make -j3 crossings` runs three at once) |
 | `make edges` | runs power-on ramps of 1 us to 1 ms and supply dips to 0.7, 0.8, 1.0 and 1.7 V with 1 us and 10 us edges at the three sign-off corners and -40 and 85 C, which CI runs only in part (`make -j3 edges` runs three at once) |
 | `make picture` | redraws `doc/core_layout.png` from the drawn core |
