@@ -16,6 +16,12 @@ agref supply ramp and dip with VBE selected
 vsup vsup 0 pwl(0 0 {rise} 0 {up} {vdd} {dip} {vdd} {dip+1u} {low} {dip_back-1u} {low} {dip_back} {vdd})
 vsupl vsupl 0 {vddl}
 
+* SOLVER
+* Some mismatch samples at slow_cold stopped on a too-small timestep near the
+* start-up's release or the dip's return, whatever the step limit. Ten times
+* the default gmin lets them run and moves vref by less than 0.1 mV.
+.option gmin=1e-11
+
 * REGISTER
 * Reset for the first microsecond, then VBE loaded at t_select1
 .include ../build/events_frames.spice
