@@ -4,11 +4,11 @@ export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff review crossings edges picture datasheet clean
+.PHONY: all check test signoff review review_supply_events crossings edges picture datasheet clean
 
 FLOW_NETLIST := build/flow/results/ihp-sg13g2/agref_tar/base/6_final.v
 
-all: build/agref_tar.spice build/testpad_frames.spice build/reset_frames.spice build/layout/agref_core.gds build/layout/agref_core_extracted.spice $(FLOW_NETLIST)
+all: build/agref_tar.spice build/testpad_frames.spice build/reset_frames.spice build/events_frames.spice build/vddl_frames.spice build/layout/agref_core.gds build/layout/agref_core_extracted.spice $(FLOW_NETLIST)
 
 build/layout/agref_core.gds: layout/core.py layout/npn_array.py layout/resistor_array.py layout/input_pair.py
 	$(KLAYOUT_PYTHON) layout/core.py build/layout
@@ -31,6 +31,14 @@ build/testpad_frames.spice: benches/register_frames.py
 build/reset_frames.spice: benches/register_frames.py
 	mkdir -p build
 	$(PYTHON) benches/register_frames.py --reset $@
+
+build/events_frames.spice: benches/register_frames.py
+	mkdir -p build
+	$(PYTHON) benches/register_frames.py --events $@
+
+build/vddl_frames.spice: benches/register_frames.py
+	mkdir -p build
+	$(PYTHON) benches/register_frames.py --vddl $@
 
 # The register's stock OpenROAD flow runs from build/flow, because it writes
 # scratch files into its working directory. signoff's tar_flow bench
@@ -158,7 +166,7 @@ build/edges/fastdip/%.log: all
 # review runs, which no row judges. The skewed-pair runs patch a copy, and the
 # skew moves vout by its offset times the noise gain, so the vout rows miss by
 # design. What is read is vr3_mv, which shows the core conducts.
-review: all
+review: all review_supply_events
 	signoff sim signoff/agref.toml vbe --corner tt
 	signoff sim signoff/agref.toml npn_mismatch --corner tt --samples 3
 	rm -rf build/review_skew
@@ -169,6 +177,40 @@ review: all
 	cd build/review_skew && for corner in slow_cold fast_hot; do for bench in startup slowramp; do \
 	  signoff sim signoff/agref.toml $$bench --corner $$corner --schematic --samples 0 > $$bench.$$corner.log 2>&1; \
 	  grep "^$$bench" $$bench.$$corner.log; grep -q "^$$bench $$corner: .*vr3_mv=" $$bench.$$corner.log || exit 1; \
+	done; done
+
+# SUPPLY EVENTS WITH A SOURCE SELECTED
+# The ramp with VBE selected from 300 us to 3 ms at slow_cold with mismatch
+# samples, and the pad and level shifters through a loss of vddl. A row that
+# misses is recorded in doc/design_review.rst, and a run without its figures
+# fails here. CORES=N limits the cores of each signoff sim.
+CORES ?=
+SUPPLY_CORNERS := tt slow_cold fast_hot
+EVENT_RAMPS := 300u,1m,3m
+EVENT_SAMPLES := 10
+VDDL_FIGURES := shifter_min_v shifter_after_v shifter_off_max_v pad_err_uv pad_drift_mv pad_end_mv
+
+review_supply_events: all
+	mkdir -p build/review
+	signoff sim signoff/agref.toml events --corner slow_cold --samples $(EVENT_SAMPLES) --at ramp=$(EVENT_RAMPS) \
+	  $(if $(CORES),-j $(CORES)) --out build/review/events > build/review/events.log 2>&1 \
+	  || echo "SUPPLY EVENT ROW MISSED OR RUN FAILED: events" >> build/review/events.log
+	for corner in $(SUPPLY_CORNERS); do \
+	  signoff sim signoff/agref.toml vddlloss --corner $$corner --samples 0 $(if $(CORES),-j $(CORES)) \
+	    --out build/review/vddlloss.$$corner > build/review/vddlloss.$$corner.log 2>&1 \
+	    || echo "SUPPLY EVENT ROW MISSED OR RUN FAILED: vddlloss at $$corner" >> build/review/vddlloss.$$corner.log; \
+	done
+	grep '^events\|^row\|MISSED' build/review/events.log
+	for corner in $(SUPPLY_CORNERS); do \
+	  grep '^row\|MISSED' build/review/vddlloss.$$corner.log; \
+	  for figure in vref_peak_v vref_step_pct vref_recovery_pct $(VDDL_FIGURES); do \
+	    grep "^$$figure = " build/review/vddlloss.$$corner/spec/vddlloss/$$corner/run.log | sed "s/^/vddlloss $$corner: /"; \
+	  done; \
+	done
+	test "$$(grep -c '^events slow_cold ramp=[0-9a-z]*: .*ramp_peak_v=' build/review/events.log)" = 3
+	! grep -q 'runs\? failed\|gave no value' build/review/events.log build/review/vddlloss.*.log
+	for corner in $(SUPPLY_CORNERS); do for figure in $(VDDL_FIGURES); do \
+	  grep -q "^$$figure = " build/review/vddlloss.$$corner/spec/vddlloss/$$corner/run.log || exit 1; \
 	done; done
 
 clean:
