@@ -11,7 +11,7 @@ again by reading the specification and the changed plan alone, which gave
 C1 to C4. The review of the finished design gave R15 to R21 and the test
 selection case T1. The changes that followed (the multiplexer's turn-on delay
 and hold, the headroom sizes) were reviewed in the same way, which gave C10
-to C30. The table keeps each finding with its failing case, its severity, the fix, and the test or run that covers it. Runs are
+to C30. R25 comes from the review of the edges work. The table keeps each finding with its failing case, its severity, the fix, and the test or run that covers it. Runs are
 ``signoff sim signoff/agref.toml BENCH --corner CORNER`` on the schematic with
 estimated wire loads for R1 to R10 and S1, S2, unless the entry says
 otherwise. From R11 on, figures are from ``signoff run signoff/agref.toml``
@@ -402,10 +402,24 @@ is planned and no result exists.
      - A vdd ramp with a source selected, a vdd dip with a switch closed
        (the delay node driven below vss) and a vddl loss are not run.
      - medium
-     - Not run. The level shifters keep their last state on a vddl loss
-       until the register is reset after vddl returns (the datasheet says
-       so). Listed as an open review case in signoff/pending.
-     - None yet.
+     - The ramp is R25. In the dip the delay node falls below vss, so the
+       start-up's hold keeps the gate off by itself (R25). The level
+       shifters keep their last state on a vddl loss until the register is
+       reset after vddl returns, as the datasheet says. Rows
+       selected_dip_peak and selected_recovery (events bench), and
+       vddl_loss_peak and vddl_loss_recovery (vddlloss bench), at every
+       corner. The pad and the level shifters in the vddl loss are a review
+       run that no row judges.
+     - At commit ca40d4d, tt / slow_cold / fast_hot: the 0.8 V dip with the
+       VBE switch closed peaks at 1.2022 / 1.2034 / 1.1986 V, and vref is
+       back within 0.011 % of its final value 50 us after every return. The
+       delay node falls to -1.21 / -0.79 / -1.59 V while the gate stays
+       at vss within 0.1 uV, and the switch closes 9.6 / 10.5 / 8.9 us after
+       the hold ends. In the vddl loss vref moves 0.024 % at most and peaks
+       at 1.2036 V. ``make review_supply_events CORES=2``: the VBE level
+       shifter stays at vdd through the loss and falls to 3.1 uV at most
+       once the register is reset, the other two stay below 5.3 mV, the pad
+       moves at most 24 uV while vddl is away and ends below 0.2 uV.
    * - C16
      - A register that comes up without reset can select a source, and a
        grounded pad then draws 3 uA from vc2.
@@ -515,3 +529,35 @@ is planned and no result exists.
      - None. testpad keeps four frames.
      - testpad took 3.9 minutes at tt (``signoff sim``, extracted core), and
        the whole .ci/run 24.8 minutes at commit f2afbf4.
+   * - R25
+     - With VBE loaded before a 1 ms supply ramp at slow_cold, the VBE switch
+       closed at 1.36 V of supply while the start-up still held the loop.
+       The pad, held near VBE by the replica, pushed about 1 uA into vc2 and
+       set the half-started core back, and vref peaked at 1.277 V.
+     - medium
+     - agref_tmux takes the start-up's hold. While it is high, every switch
+       is open, each turn-on delay is reset and the replica is off, so a
+       selected switch closes after its delay counted from the end of the
+       hold. Rows selected_ramp_peak and selected_recovery at every corner,
+       selected_ramp_peak_mismatch over 10 samples at slow_cold. See Design
+       failures, Test switch closing while the start-up holds.
+     - events at slow_cold before the fix: 1.277 V, the switch closed 291 us
+       before the hold ended. At commit ca40d4d the ramp peaks at 1.1998 /
+       1.2034 / 1.1942 V at tt / slow_cold / fast_hot, and 1.2848 V at most
+       over the 10 samples. The switch closes 20.2 / 17.0 / 23.9 us after
+       the hold ends, where the supply is still 1.96 / 2.23 / 1.68 V and the
+       delay runs longer than its 6 to 14 us at 3.0 to 3.6 V. ``make
+       review_supply_events CORES=2`` (300 us, 1 ms and 3 ms ramps at
+       slow_cold, 10 samples each): 1.2848 V at most at 1 ms. At 300 us
+       sample 8 misses with 1.3298 V (the other nine at most 1.2799 V). A
+       copy of that run with no source selected gave the same peak before
+       the gmin change (1.3289 V both ways), so the overshoot is the
+       start-up's: its hold ends at 2.19 V, returns for 1.6 us and ends
+       again at 2.25 V. At 3 ms nine samples peak at 1.2834 V at most, and
+       sample 8 stops on a too-small timestep as its switch closes, 17 us
+       after the hold ends. With no source selected that sample runs
+       (1.2025 V). Both stand in signoff/pending. The start-up's own hold
+       also drops for 20 us (1 ms ramp) to 77 us (3 ms ramp) between 0.82
+       and 0.96 V of supply. The replica then lifted the pad to 0.21 V on
+       the 1 ms ramp while the core carried no current, and the switch gate
+       stays below 0.13 V in every run.

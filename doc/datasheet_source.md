@@ -34,7 +34,7 @@ agref is a 1.2 V bandgap reference, hard IP on IHP SG13G2, for the synthesizer a
 
 ## Performance
 
-Every figure is from ngspice at transistor level with the drawn core's extracted netlist (capacitance only) and the other blocks as schematics, except where the source column says model or RTL. The corners are tt (27 C, 3.3 V), slow_cold (ss, wcs passives and npn, -40 C, 3.0 V, vddl 1.08 V) and fast_hot (ff, bcs passives and npn, 85 C, 3.6 V, vddl 1.32 V). Mismatch rows run fixed seeds at tt.
+Every figure is from ngspice at transistor level with the drawn core's extracted netlist (capacitance only) and the other blocks as schematics, except where the source column says model or RTL. The corners are tt (27 C, 3.3 V), slow_cold (ss, wcs passives and npn, -40 C, 3.0 V, vddl 1.08 V) and fast_hot (ff, bcs passives and npn, 85 C, 3.6 V, vddl 1.32 V). Mismatch rows run fixed seeds at tt, except selected_ramp_peak_mismatch, which runs at slow_cold.
 
 {{performance}}
 
@@ -93,7 +93,7 @@ Four bits are shifted in on the rising edge of sclk with sload low, bit 3 first,
 | 10 | PTAT voltage (vptat) through 200 kOhm |
 | 11 | vref through 300 kOhm |
 
-Bits [3:2] are only read back. A source's switch closes 6 to 14 us after the load edge. Until then the pad is held at the VBE of a 32-unit replica, so a change of selection never charges the 50 pF from the core's own nodes. Every selection frame of the testpad bench holds vref within 1 % (select_vref_step). The register has no power-on clear. In the application rst_n must be held low until vddl is valid, and atest is left open. A selection that a register without reset comes up with would otherwise load its node through Riso (VBE into a grounded pad draws 3 uA from vc2, and 3 uA drawn while the pad charged from 0 V lifted vref 5 % in the testpad runs before the hold was added).
+Bits [3:2] are only read back. A source's switch closes 6 to 14 us after the load edge. Until then the pad is held at the VBE of a 32-unit replica, so a change of selection never charges the 50 pF from the core's own nodes. Every selection frame of the testpad bench holds vref within 1 % (select_vref_step). While the start-up holds the loop, at power-up or in a supply dip, every switch and the replica are off, and a selected source's switch closes after the same delay counted from the end of the hold. A loss of vddl while vdd stays up leaves the level shifters and the pad in their last state until the register is reset after vddl returns. The register has no power-on clear. In the application rst_n must be held low until vddl is valid, and atest is left open. A selection that a register without reset comes up with would otherwise load its node through Riso (VBE into a grounded pad draws 3 uA from vc2, and 3 uA drawn while the pad charged from 0 V lifted vref 5 % in the testpad runs before the hold was added).
 
 The production test and its limits are in [agref production test](test_procedure.md) and [Test limits](test_limits.md).
 

@@ -164,3 +164,23 @@ Each entry is a failure met while building the first cut at transistor level, wi
 - **Cause:** not found yet. The misses gather at 85 C, where the detector clears at the lowest supply (about 1.7 V at ff and 85 C), so the hold may end while the supply still rises faster than the loop follows.
 - **Fix:** none yet. The cases stand in signoff/pending.
 - **Run:** `make -j3 edges` at commit d457d0a (Crossing runs, Ramps and dips).
+
+## Test switch closing while the start-up holds
+
+- **Failed:** with VBE loaded before a 1 ms supply ramp, vref peaked at 1.277 V at slow_cold (events bench). The VBE switch closed at 1.36 V of supply, 291 us before the start-up's hold ended. In the 0.8 V dip that follows, the switch stayed closed.
+- **Cause:** the turn-on delay ran from the enable alone. Its capacitor to vdd keeps the delay node up only while vdd rises fast, so on a slow ramp the delay ran out while the core was still being started. The design review (R25) found that the pad, held near VBE by the replica from vdd, then pushed about 1 uA into vc2 and set the half-started core back.
+- **Fix:** agref_tmux takes the start-up's hold. While it is high, a PMOS holds each delay node at vdd, the hold pulls each switch's gate off by itself, and the replica's gate is held low. The gate needs its own pull-down because a fast vdd fall couples the delay node below vss, which turns the gate's pull-up fully on. A selected switch then closes after its turn-on delay, counted from the end of the hold.
+- **Run:** `signoff sim signoff/agref.toml events --corner CORNER --samples 0`, extracted core, at commit ca40d4d. See the design review, R25 and C15.
+- **Run time:** seconds for one run of each new bench at commit ca40d4d, beside other simulations on the same machine. Ten samples of events at slow_cold and one run of each bench at each corner add about 21 minutes of CPU to a sign-off run.
+
+| Bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| events | 73 | 73 | 62 |
+| vddlloss | 75 | 69 | 74 |
+
+## Solver stalls in the events bench's mismatch samples
+
+- **Failed:** one or two of ten mismatch samples at slow_cold stopped on a too-small timestep, most of them as the VBE switch closed after the start-up's hold, others at the dip's return or near 0.95 V of supply. Which sample stopped changed with the step limit (0.5, 1, 2 and 6 us) and with trtol 7 in place of 1.
+- **Cause:** not found. A sample that stopped as its switch closed ran through with no source selected.
+- **Fix:** the events deck sets gmin to 1e-11 S, ten times the default, which moves vref by 75 uV in a sample run both ways. Every sample of the 300 us and 1 ms ramps then runs. Sample 8 of the 3 ms ramp still stops as its switch closes, and stands in signoff/pending.
+- **Run:** `make review_supply_events CORES=2` at commit ca40d4d.
