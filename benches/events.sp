@@ -19,7 +19,9 @@ vsupl vsupl 0 {vddl}
 * SOLVER
 * Some mismatch samples at slow_cold stopped on a too-small timestep near the
 * start-up's release or the dip's return, whatever the step limit. Ten times
-* the default gmin lets them run and moves vref by less than 0.1 mV.
+* the default gmin lets them run and moves vref by less than 0.1 mV. With Qs's
+* cascode the 1 ms ramp at fast_hot stopped at 0.21 ms with steps of 1 us, and
+* runs with 0.5 us.
 .option gmin=1e-11
 
 * REGISTER
@@ -29,7 +31,7 @@ vsupl vsupl 0 {vddl}
 .control
 save v(vref) v(vdd) v(atest) v(xdut.vc2) v(xdut.hold) v(xdut.xtmux.gn_vbe) v(xdut.xtmux.hold_on)
 + v(xdut.xtmux.xdelay_vbe.slow)
-tran 0.1u $&tstop 0 1u
+tran 0.1u $&tstop 0 0.5u
 
 * PEAKS
 meas tran ramp_peak max v(vref) from=0 to=$&dip

@@ -20,7 +20,7 @@ rsupl vsupl vddl 10
 xcore vdd 0 vref va vb vc2 tail d1 d2 agref_core
 xamp vdd 0 aout tail d1 d2 pbias pcas agref_amp
 xbias vdd 0 vc2 pbias pcas ncg vptat agref_bias
-xstartup vdd 0 vc2 pbias pcas ncg d1 d2 hold agref_startup
+xstartup vdd 0 vc2 pbias ncg d1 d2 hold agref_startup
 xtar vddl 0 sclk sdi sload rst_n en_vbe en_ptat en_vref sdo agref_tar
 xtmux vdd vddl 0 vc2 vptat vref en_vbe en_ptat en_vref hold atest agref_tmux
 

@@ -13,7 +13,7 @@ rsupl vsupl vddl 10
 xcore vdd 0 vref va vb vc2 tail d1 d2 agref_core
 xamp vdd 0 vref tail d1 d2 pbias pcas agref_amp
 xbias vdd 0 vc2p pbias pcas ncg vptat agref_bias
-xstartup vdd 0 vc2p pbias pcas ncg d1 d2 hold agref_startup
+xstartup vdd 0 vc2p pbias ncg d1 d2 hold agref_startup
 xtmux vdd vddl 0 vc2p vptat vref 0 0 0 hold atest agref_tmux
 vload vc2 vc2p 0
 

@@ -5,8 +5,6 @@ agref rejection of supply ripple
 vsup vsup 0 {vdd} ac 1
 vsupl vsupl 0 {vddl}
 .nodeset v(vref)=1.2 v(xdut.va)=0.65 v(xdut.vb)=0.65 v(xdut.vc2)=0.6 v(xdut.pbias)={vdd-1.1} v(xdut.pcas)={vdd-1.4}
-+ v(xdut.hold)=0 v(xdut.xstartup.release)={vdd} v(xdut.xstartup.request)=0 v(xdut.xstartup.run)={vdd}
-+ v(xdut.xstartup.supply_ok)={vdd} v(xdut.xstartup.bias_ok)={vdd} v(xdut.xstartup.short_n)=0 v(xdut.xstartup.short_p)={vdd}
 
 .control
 op

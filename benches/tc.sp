@@ -9,8 +9,6 @@ vsupl vsupl 0 {vddl}
 * solver when the cold end comes first. The least drop across R3 proves that
 * every point is on the conducting state.
 .nodeset v(vref)=1.2 v(xdut.va)=0.6 v(xdut.vb)=0.6 v(xdut.vc2)=0.55 v(xdut.pbias)={vdd-1.1} v(xdut.pcas)={vdd-1.4}
-+ v(xdut.hold)=0 v(xdut.xstartup.release)={vdd} v(xdut.xstartup.request)=0 v(xdut.xstartup.run)={vdd}
-+ v(xdut.xstartup.supply_ok)={vdd} v(xdut.xstartup.bias_ok)={vdd} v(xdut.xstartup.short_n)=0 v(xdut.xstartup.short_p)={vdd}
 
 .control
 dc temp 85 -40 -5

@@ -11,7 +11,7 @@ again by reading the specification and the changed plan alone, which gave
 C1 to C4. The review of the finished design gave R15 to R21 and the test
 selection case T1. The changes that followed (the multiplexer's turn-on delay
 and hold, the headroom sizes) were reviewed in the same way, which gave C10
-to C30. The review of the edges work gave R22 to R25, and the changed start-up was reviewed again by reading the specification and its new plan alone, which gave U1 to U8. The table keeps each finding with its failing case, its severity, the fix, and the test or run that covers it. Runs are
+to C30. The review of the edges work gave R22 to R25, and a changed start-up (a soft release of the hold, later not kept) was reviewed by reading the specification and its plan alone, which gave U1 to U8. The table keeps each finding with its failing case, its severity, the fix, and the test or run that covers it. Runs are
 ``signoff sim signoff/agref.toml BENCH --corner CORNER`` on the schematic with
 estimated wire loads for R1 to R10 and S1, S2, unless the entry says
 otherwise. From R11 on, figures are from ``signoff run signoff/agref.toml``
@@ -529,6 +529,49 @@ is planned and no result exists.
      - None. testpad keeps four frames.
      - testpad took 3.9 minutes at tt (``signoff sim``, extracted core), and
        the whole .ci/run 24.8 minutes at commit f2afbf4.
+   * - R22
+     - Metal straps over part of the core's resistor units, Q1 as one block
+       in the centre, one via per resistor junction and unequal loads on
+       va and vb leave systematic errors that the models do not see.
+     - medium
+     - Not addressed yet. Listed in signoff/pending (review_core_matching).
+     - Not run yet.
+   * - R23
+     - The start-up's hold ended on the supply's level (VBE + |Vtp|, 1.6 to
+       1.7 V at 85 C) 0.5 us after run, while the bias input leg needs about
+       2.4 V at 85 C and settles 2 us after a collapse. The amplifier then
+       wound d1 down and M7 drove vref to 1.37 V on a 100 us ramp (tt,
+       85 C), 1.40 V after a 0.8 V dip, and 1.33 V on the return from a
+       1.7 V dip at fast_hot and -40 C.
+     - high
+     - Not fixed. A short between d1 and d2 that opens over a few
+       microseconds, with a kick under it that follows the core's current,
+       met every case tried (1.234 V on the 100 us ramp at tt and 85 C,
+       1.2494 V on the 1.7 V dip at fast_hot and -40 C), but it made the
+       1 ms ramp at fast_hot stop on timestep too small, needed
+       operating-point hints, and slowed several transients by two to five
+       times, so it was not kept. Sensing the bias leg's headroom, a hold
+       current into vref and a capacitor from pbias to vdd were tried
+       first. See Design failures, Overshoot on supply edges when hot. The
+       misses stand in signoff/pending (edges_hot).
+     - Waveform copies of fastramp and fastdip on the extracted core, at
+       each corner and temperature named in Design failures. ``make
+       edges`` was not run again, because the start-up is unchanged
+       apart from Qs's cascode.
+   * - R24
+     - Qs's collector sat at vdd while the core was at zero current, so its
+       VCE reached 3.43 V at fast_hot on a 1 us ramp, above npn13G2's
+       vce_max of 1.6 V.
+     - high
+     - An hv NMOS cascode (8u/1u) on Qs's collector with its gate on ncg, as
+       M12 is on Q3. Rows qs_vce_startup (10 us ramp, -40 and 85 C),
+       qs_vce_fast_ramp (1 us ramp, -40 and 85 C) and qs_vce_slow_ramp
+       (1 ms ramp).
+     - ``signoff sim`` on startup, fastramp and slowramp at the three
+       corners (and both temperature ends for the first two) before the
+       sign-off run: largest VCE 1.011 V (startup, slow_cold, -40 C),
+       1.026 V (fastramp, tt, -40 C) and 0.909 V (slowramp, slow_cold). The
+       psrr bench prints Qs's VCE at the operating point.
    * - R25
      - With VBE loaded before a 1 ms supply ramp at slow_cold, the VBE switch
        closed at 1.36 V of supply while the start-up still held the loop.
@@ -561,96 +604,42 @@ is planned and no result exists.
        and 0.96 V of supply. The replica then lifted the pad to 0.21 V on
        the 1 ms ramp while the core carried no current, and the switch gate
        stays below 0.13 V in every run.
-   * - R22
-     - Metal straps over part of the core's resistor units, Q1 as one block
-       in the centre, one via per resistor junction and unequal loads on
-       va and vb leave systematic errors that the models do not see.
-     - medium
-     - Not addressed yet. Listed in signoff/pending (review_core_matching).
-     - Not run yet.
-   * - R23
-     - The start-up's hold ended on the supply's level (VBE + |Vtp|, 1.6 to
-       1.7 V at 85 C) 0.5 us after run, while the bias input leg needs about
-       2.4 V at 85 C and settles 2 us after a collapse. The amplifier then
-       wound d1 down and M7 drove vref to 1.37 V on a 100 us ramp (tt,
-       85 C), 1.40 V after a 0.8 V dip, and 1.33 V on the return from a
-       1.7 V dip at fast_hot and -40 C.
-     - high
-     - The short between d1 and d2 opens over a few microseconds (a knee to
-       ncg + |Vtp|, then a ramp on a current from the bias), so the loop
-       takes over without winding up. The kick under the short follows the
-       core's current (Qk) rather than the supply, and a replica of the bias
-       leg sits beside the supply detector. Sensing
-       the leg's headroom alone did not help at power-on, where the core's
-       current is still small; a capacitor from pbias to vdd made the ramp
-       and the 0.8 V dip worse. See Design failures, Overshoot on supply
-       edges when hot.
-     - Waveform copies of fastramp and fastdip, extracted core, single runs
-       at 85 C: 100 us ramp 1.234 V (tt), 70 us ramp 1.2584 V (slow_cold),
-       1.0 V dip 1.2729 V (fast_hot); 1.7 V dip at fast_hot and -40 C
-       1.2494 V. The CI rows on the start-up benches at the three corners:
-       ``signoff sim`` before the sign-off run, all met except the 1 ms
-       ramp at fast_hot, which stops on timestep too small and stands in
-       signoff/pending. ``make edges`` on the new start-up: not run yet.
-   * - R24
-     - Qs's collector sat at vdd while the core was at zero current, so its
-       VCE reached 3.43 V at fast_hot on a 1 us ramp, above npn13G2's
-       vce_max of 1.6 V.
-     - high
-     - An hv NMOS cascode (8u/1u) on Qs's collector with its gate on ncg, as
-       M12 is on Q3. The new npn devices of the start-up (Qrd, Qrm, Qk) sit
-       at one VBE or under the same cascode. Rows qs_vce_startup (10 us
-       ramp, -40 and 85 C), qs_vce_fast_ramp (1 us ramp, -40 and 85 C) and
-       qs_vce_slow_ramp (1 ms ramp).
-     - ``signoff sim`` on startup and fastramp at the three corners and
-       both temperature ends: largest VCE 0.994 V (startup, slow_cold,
-       -40 C) and 1.008 V (fastramp, fast_hot, -40 C); slowramp 0.909 V
-       at slow_cold. The psrr bench prints Qs's VCE at the operating point.
    * - U1
-     - The hold's end is still timed after the supply detector, so on a
+     - The soft release is still timed after the supply detector, so on a
        slow ramp at ff and 85 C the short opens near 1.7 V while the bias
-       leg has no headroom until about 2.4 V. Long dips to 2.0 to 2.3 V
-       were not covered.
+       leg lacks headroom until about 2.4 V.
      - high
-     - The short now opens gradually, so the loop takes over without
-       winding up even with a starved leg (vref 1.199 V from 1.98 V of
-       supply at tt and 85 C with M12 in triode). The replica of the bias
-       leg is meant to keep the hold while a running core's leg lacks
-       headroom; no run has isolated its effect (the 1.7 V dip at fast_hot
-       and -40 C gave 1.2494 V with it and 1.2492 V without).
-     - 1 ms ramps at the three corners in CI (fast_hot in pending) and the
-       dense ramps and dips of ``make edges``, not run yet on the new
-       start-up. Dips held longer than 20 us and ramps beyond 1 ms: not run.
+     - The change was not kept (R23). Seen: on the 1 ms ramp at fast_hot
+       the start-up cycled from 1.62 to 1.72 V of supply.
+     - See R23.
    * - U2
      - vref under the hold is set by device ratios plus a kick that grows
        with the supply, so its weight moves about five times over supply
        and temperature.
      - high
-     - Rk's kick acts only while the core is at zero current. Under the
-       short the kick is Qk, five units at vc2, in proportion to the core.
-       Four and six units were tried (Design failures).
-     - As R23. Mismatch samples at the worst dip: not run.
+     - Holds for the kept start-up too, and is the cause of the 1.7 V dip's
+       miss at fast_hot and -40 C (R23). A kick in proportion to the core
+       (Qk) was tried with the soft release and not kept.
+     - See R23.
    * - U3
-     - The fade's ramp is a saturation current set by ncg, and the knee
-       moves with ncg and |Vtp|, so the fade's timing varies by several
-       times over corners.
+     - The fade's timing is set by a saturation current from ncg and a knee
+       at ncg + |Vtp|, which move several times over corners.
      - medium
-     - None beyond the corner runs; a fade bench that tabulates the knee,
-       the slopes and the short's conductance was not built.
-     - R23's runs at the three corners and both temperature ends.
+     - The change was not kept (R23).
+     - None.
    * - U4
-     - run now depends on ncg through Qs's cascode, and a relaxation cycle
+     - run depends on ncg through Qs's cascode, and a relaxation cycle
        between run, the kick and the fade is possible at a steady supply.
      - medium
-     - Seen: the 1 ms ramp at fast_hot stalls near 1.29 V where the
-       start-up cycles. Not fixed; listed in signoff/pending.
-     - slowramp at fast_hot (no value). A triangular supply sweep: not run.
+     - Seen with the soft release (the 1 ms ramp at fast_hot). With the
+       kept start-up and Qs's cascode the 1 ms ramp runs at every corner.
+     - slowramp and slow_ramp_peak_mismatch in the sign-off run.
    * - U5
      - During the fade the partial short loads d1 and d2, and the loop
        passes through states of low gain that the loop rows do not cover.
      - medium
-     - None. The loop rows run with the short open.
-     - Loop gain with the fade frozen at intermediate points: not run.
+     - The change was not kept (R23).
+     - None.
    * - U6
      - With vddl late or lost, a selection could close a switch onto a
        half-started core and trip the start-up in a cycle.
@@ -659,21 +648,17 @@ is planned and no result exists.
        (R25), and the level shifters come up off without vddl.
      - test_path_off_without_vddl and the supply-event rows (C15).
    * - U7
-     - The plan's results left out the settling row, named no supply and
-       did not say which blocks were extracted.
+     - The plan's results named no supply and did not say which blocks
+       were extracted.
      - low
-     - The rows run on the extracted core with the other blocks as
+     - Every row runs on the extracted core with the other blocks as
        schematics, at tt (3.3 V), slow_cold (3.0 V) and fast_hot (3.6 V).
-     - settle met at every corner and both temperature ends (largest
-       4.23 us at slow_cold and -40 C, ``signoff sim`` before the sign-off
-       run).
+     - The sign-off run.
    * - U8
      - Q3's and Q14's transient VCE is not printed, and noise, PSRR, phase
-       margin and supply current must be run again with the new start-up.
+       margin and supply current must be run again with the start-up's
+       change.
      - low
-     - Q3 and Q14 sit under M12 and M14 as before. The loop, noise, psrr
-       and tc benches gained operating-point hints for the start-up's
-       state, without which the operating point failed at fast_hot.
-     - ``signoff sim`` at the three corners: noise 240.5 nV/rtHz, psrr
-       87.7 dB, phase margin 67.7 degrees at worst; supply current in the
-       sign-off run.
+     - Q3 and Q14 sit under M12 and M14 as before. Qs's cascode is the only
+       change kept in the start-up.
+     - noise, psrr, loop and startup rows in the sign-off run.

@@ -80,7 +80,8 @@ The model is held to the extracted circuit within 2 mV (model_agreement). The er
 
 {{supply}}
 
-The crossing runs of `make crossings` (Crossing runs, supply current) gave 130.5 uA at ff, 85 C and 3.0 V, with the same circuits.
+The crossing runs of `make crossings` (Crossing runs, supply current) gave 130.5 uA at ff, 85 C and 3.0 V, at commit d457d0a, before Qs's cascode and the test switches' hold.
+
 
 ## Test access
 

@@ -163,13 +163,13 @@ Each entry is a failure met while building the first cut at transistor level, wi
 - **Failed:** with the start-up's supply detector, `make edges` gave peaks above 1.32 V at 85 C: a 100 us power-on ramp at 1.3706 / 1.4026 / 1.3362 V at tt / slow_cold / fast_hot, the 1 us dips to 0.8 and 1.0 V at 1.4017 V (tt) and 1.4323 V (slow_cold), and the 1 us dips to 0.7 and 1.7 V at 1.402 V (tt) and 1.3727 V (fast_hot). The 1 us dip to 0.7 V at fast_hot and -40 C gave 1.3286 V (commit d457d0a).
 - **Cause:** copies of fastramp and fastdip that also write d1, d2, tail, pbias, pcas, vc2 and the start-up's nodes show the hold ending at 1.6 to 1.8 V of supply on the 100 us ramp at 85 C, 0.5 us after supply_ok and run, with the core at a fraction of its current and vref at 0.6 to 0.8 V. The bias input leg needs VSG8 + I Rb + VBE + VDSAT12, about 2.4 V at 85 C, so the mirror and the tail were starved. Once the short between d1 and d2 opened, the amplifier wound d1 down to 0.1 to 0.3 V, M6 turned off and M7 drove vref far past its value before d1 came back. After the 0.8 V dip at tt the same happened at 3.3 V, because the hold ended with the core at about half its current and vref at 0.88 V. On the 1 us return from 1.7 V at fast_hot and -40 C the core kept running through the dip, and vref rose under the hold itself, because the kick from Rk grows with the supply (0.56 uA at 3.6 V against a 0.97 uA mirror unit).
 - **Tried:** the kick only while run is low, with seven mirror units into vref while hold is high. Under a hold kept on, vref settled at 0.96 V at tt and -40 C and 1.65 V at tt and 85 C, because the balance is set by device ratios and not by the core. 100 us ramp 1.388 V, 0.8 V dip 1.286 V (tt, 85 C).
-- **Tried:** a replica of the bias leg (M8, M9, Rb plus 250k, one npn diode) whose current is compared with three quarters of a mirror unit, in place of the supply detector. It reads headroom at the leg's present current, which is small while the core starts, so it cleared at 1.1 to 1.2 V of supply on the ramp (1.388 V).
+- **Tried:** a replica of the bias leg (M8, M9, Rb plus 250k, one npn diode) whose current is compared with three quarters of a mirror unit, in place of the supply detector. It reads headroom at the leg's present current, which is small while the core starts, so it cleared at 1.1 to 1.2 V of supply on the ramp (1.388 V). Kept beside the supply detector in a later version, it changed no case tried (1.2494 V with it and 1.2492 V without on the 1.7 V dip at fast_hot and -40 C), and the operating point of loop, tc and psrr failed at fast_hot until it was removed.
 - **Tried:** a short that opens gradually after hold, its gates settling through 2.5 MOhm onto 1.2 pF (3 us): 0.8 V dip 1.2142 V, 100 us ramp 1.352 V (tt), 70 us ramp 1.3215 V (slow_cold), all at 85 C. At low supply the gate fell through Mk2's threshold within about a microsecond.
 - **Tried:** the gates ramped on 0.2 uA from ncg and 0.15 of a mirror unit from pbias: 100 us ramp 1.2711 V, 70 us ramp 1.2436 V, but after the 0.8 V dip at tt the core never recovered. At 3.3 V the short stayed fully on for 10 us with the kick gone, and the start-up cycled with vref between 0.5 and 0.95 V. With a knee that drops short_n to ncg + |Vtp| first and Rk fed from short_n, every case above met 1.32 V with the replica as the supply condition, but with Qs's cascode the operating point of psrr, noise and loop then failed gmin and source stepping (4.5 minutes for one psrr run at tt). With the supply detector back, the 1.7 V dip at fast_hot and -40 C gave 1.3709 V and the 1.0 V dip at fast_hot 1.3105 V.
 - **Tried:** 2 pF from pbias to vdd, so that pbias follows a fast return: 1.3321 V on that dip, but 1.3598 V on the 100 us ramp and 1.3437 V on the 0.8 V dip, because the mirror then follows the core more slowly. Removed.
 - **Tried:** a kick in proportion to the core's current under the short, from an npn at vc2 (Qk). Four units left the core falling back during the fade at tt and -40 C (1.3106 V on a 10 us ramp), six left vref at 1.32 V under the short after the 1.0 V dip at fast_hot (1.3229 V). Five units with the 0.2 uA ramp gave 1.3143 V on the 10 us ramp at slow_cold and -40 C. A kick from ncg through 200k pulled ncg down, because one mirror unit feeds it, and vref stayed at 0.83 V at -40 C.
-- **Fix:** the short opens over a few microseconds: short_n drops at once through a knee to about ncg + |Vtp|, where Mk2 starts to weaken, and then ramps down on 0.4 uA, while short_p ramps up on 0.15 of a mirror unit. Rk's kick acts only while the core is at zero current (run low), and Qk (five units at vc2) sinks its share of the core's current from the mirror's input while short_n keeps the short closed, so the kick follows the core and not the supply. The replica of the bias leg stays beside the supply detector, so a dip that starves a running core holds the loop. Qs got an NMOS cascode with its gate on ncg, which holds its VCE near one VBE. Single runs at 85 C: 100 us ramp 1.234 V (tt), 70 us ramp 1.2584 V (slow_cold), 1.0 V dip 1.2729 V (fast_hot); 1.7 V dip at fast_hot and -40 C 1.2494 V; 10 us ramps at -40 C 1.2136 V (tt) and 1.2313 V (slow_cold).
-- **Not fixed:** the 1 ms ramp at fast_hot stops on timestep too small at 0.36 ms (1.29 V of supply), where the start-up cycles between stopping Rk's kick (run high) and the core falling back below the restart threshold. Without the kick switch the ramp met 1.2056 V but the dips gave 1.48 and 1.50 V. With the switch also waiting for supply_ok, the 1 ms ramp at slow_cold gave 1.3437 V and the dips 1.3033 and 1.3115 V. Without the replica the ramp at fast_hot ran for over 7 minutes and was stopped. With the switch's gate taken from run through 1 MOhm and 0.5 pF, the run went through but the start-up cycled from 1.62 to 1.72 V of supply, the core falling back each time the short faded, and vref reached 1.3659 V at fast_hot, 1.4139 V at tt and 1.4353 V at slow_cold. The three rows of the fast_hot run stand in signoff/pending.
+- **Tried:** the version that met every case above: short_n drops at once through a knee to about ncg + |Vtp|, where Mk2 starts to weaken, and then ramps down on 0.4 uA, while short_p ramps up on 0.15 of a mirror unit; Rk's kick only while run is low; Qk (five units at vc2) sinking its share of the core's current from the mirror's input while short_n keeps the short closed. Single runs at 85 C: 100 us ramp 1.234 V (tt), 70 us ramp 1.2584 V (slow_cold), 1.0 V dip 1.2729 V (fast_hot); 1.7 V dip at fast_hot and -40 C 1.2494 V; 10 us ramps at -40 C 1.2136 V (tt) and 1.2313 V (slow_cold). But the 1 ms ramp at fast_hot stopped on timestep too small at 0.36 ms (1.29 V of supply), where the start-up cycles between stopping Rk's kick (run high) and the core falling back below the restart threshold. Without the kick switch the ramp met 1.2056 V but the dips gave 1.48 and 1.50 V. With the switch also waiting for supply_ok, the 1 ms ramp at slow_cold gave 1.3437 V and the dips 1.3033 and 1.3115 V. With the switch's gate taken from run through 1 MOhm and 0.5 pF, the run went through but the start-up cycled from 1.62 to 1.72 V of supply and vref reached 1.3659 V at fast_hot, 1.4139 V at tt and 1.4353 V at slow_cold. The operating point of loop, noise, psrr and tc failed gmin and source stepping at fast_hot until the benches were given hints for the start-up's state, and transients ran slower: at fast_hot, one dip run took over 4 minutes of CPU against about 0.5, fastdip over 4 against about 0.8, and events 3 to 4 against about 1.1.
+- **Not fixed:** the start-up is kept as it was, with only Qs's cascode added (R24), because the version above broke the 1 ms ramp row at fast_hot, which the old start-up meets, and would have taken CI past its time. The misses stand in signoff/pending (edges_hot). What the trials showed: the hold must end with vref near its value or with d1's swing limited while the loop takes over, and any kick under the short must follow the core's current, not the supply.
 - **Run:** `signoff sim` of the waveform copies above at each corner and temperature named, extracted core; the start-up and bias benches at tt, slow_cold and fast_hot with `signoff sim signoff/agref.toml startup slowramp dip fastramp fastdip novddl testpad psrr loop noise tc --corner tt,slow_cold,fast_hot --samples 0`.
 
 ## Test switch closing while the start-up holds
