@@ -168,9 +168,9 @@ Each entry is a failure met while building the first cut at transistor level, wi
 - **Tried:** the gates ramped on 0.2 uA from ncg and 0.15 of a mirror unit from pbias: 100 us ramp 1.2711 V, 70 us ramp 1.2436 V, but after the 0.8 V dip at tt the core never recovered. At 3.3 V the short stayed fully on for 10 us with the kick gone, and the start-up cycled with vref between 0.5 and 0.95 V. With a knee that drops short_n to ncg + |Vtp| first and Rk fed from short_n, every case above met 1.32 V with the replica as the supply condition, but with Qs's cascode the operating point of psrr, noise and loop then failed gmin and source stepping (4.5 minutes for one psrr run at tt). With the supply detector back, the 1.7 V dip at fast_hot and -40 C gave 1.3709 V and the 1.0 V dip at fast_hot 1.3105 V.
 - **Tried:** 2 pF from pbias to vdd, so that pbias follows a fast return: 1.3321 V on that dip, but 1.3598 V on the 100 us ramp and 1.3437 V on the 0.8 V dip, because the mirror then follows the core more slowly. Removed.
 - **Tried:** a kick in proportion to the core's current under the short, from an npn at vc2 (Qk). Four units left the core falling back during the fade at tt and -40 C (1.3106 V on a 10 us ramp), six left vref at 1.32 V under the short after the 1.0 V dip at fast_hot (1.3229 V). Five units with the 0.2 uA ramp gave 1.3143 V on the 10 us ramp at slow_cold and -40 C. A kick from ncg through 200k pulled ncg down, because one mirror unit feeds it, and vref stayed at 0.83 V at -40 C.
-- **Tried:** the version that met every case above: short_n drops at once through a knee to about ncg + |Vtp|, where Mk2 starts to weaken, and then ramps down on 0.4 uA, while short_p ramps up on 0.15 of a mirror unit; Rk's kick only while run is low; Qk (five units at vc2) sinking its share of the core's current from the mirror's input while short_n keeps the short closed. Single runs at 85 C: 100 us ramp 1.234 V (tt), 70 us ramp 1.2584 V (slow_cold), 1.0 V dip 1.2729 V (fast_hot); 1.7 V dip at fast_hot and -40 C 1.2494 V; 10 us ramps at -40 C 1.2136 V (tt) and 1.2313 V (slow_cold). But the 1 ms ramp at fast_hot stopped on timestep too small at 0.36 ms (1.29 V of supply), where the start-up cycles between stopping Rk's kick (run high) and the core falling back below the restart threshold. Without the kick switch the ramp met 1.2056 V but the dips gave 1.48 and 1.50 V. With the switch also waiting for supply_ok, the 1 ms ramp at slow_cold gave 1.3437 V and the dips 1.3033 and 1.3115 V. With the switch's gate taken from run through 1 MOhm and 0.5 pF, the run went through but the start-up cycled from 1.62 to 1.72 V of supply and vref reached 1.3659 V at fast_hot, 1.4139 V at tt and 1.4353 V at slow_cold. The operating point of loop, noise, psrr and tc failed gmin and source stepping at fast_hot until the benches were given hints for the start-up's state, and transients ran slower: at fast_hot, one dip run took over 4 minutes of CPU against about 0.5, fastdip over 4 against about 0.8, and events 3 to 4 against about 1.1.
+- **Tried:** the version that met every case above: short_n drops at once through a knee to about ncg + |Vtp|, where Mk2 starts to weaken, and then ramps down on 0.4 uA, while short_p ramps up on 0.15 of a mirror unit; Rk's kick only while run is low; Qk (five units at vc2) sinking its share of the core's current from the mirror's input while short_n keeps the short closed. Single runs at 85 C: 100 us ramp 1.234 V (tt), 70 us ramp 1.2584 V (slow_cold), 1.0 V dip 1.2729 V (fast_hot); 1.7 V dip at fast_hot and -40 C 1.2494 V; 10 us ramps at -40 C 1.2136 V (tt) and 1.2313 V (slow_cold). But the 1 ms ramp at fast_hot stopped on timestep too small at 0.36 ms (1.29 V of supply), where the start-up cycles between stopping Rk's kick (run high) and the core falling back below the restart threshold. Without the kick switch the ramp met 1.2056 V but the dips gave 1.48 and 1.50 V. With the switch also waiting for supply_ok, the 1 ms ramp at slow_cold gave 1.3437 V and the dips 1.3033 and 1.3115 V. With the switch's gate taken from run through 1 MOhm and 0.5 pF, the run went through but the start-up cycled from 1.62 to 1.72 V of supply and vref reached 1.3659 V at fast_hot, 1.4139 V at tt and 1.4353 V at slow_cold. The operating point of loop, noise, psrr and tc failed gmin and source stepping at fast_hot until the benches were given hints for the start-up's state, and transients ran slower. Eight runs at once, its dip and fastdip runs at fast_hot were still going after 4 minutes of CPU and its events runs took 3 to 4 minutes, where the kept start-up's took 76 s, 38 s and 81 to 88 s of wall time in the same kind of batch (events at tt and slow_cold).
 - **Not fixed:** the start-up is kept as it was, with only Qs's cascode added (R24), because the version above broke the 1 ms ramp row at fast_hot, which the old start-up meets, and would have taken CI past its time. The misses stand in signoff/pending (edges_hot). What the trials showed: the hold must end with vref near its value or with d1's swing limited while the loop takes over, and any kick under the short must follow the core's current, not the supply.
-- **Run:** `signoff sim` of the waveform copies above at each corner and temperature named, extracted core; the start-up and bias benches at tt, slow_cold and fast_hot with `signoff sim signoff/agref.toml startup slowramp dip fastramp fastdip novddl testpad psrr loop noise tc --corner tt,slow_cold,fast_hot --samples 0`.
+- **Run:** `signoff sim` of the waveform copies above at each corner and temperature named, extracted core, and `signoff sim signoff/agref.toml startup slowramp dip fastramp fastdip novddl events vddlloss testpad psrr loop noise tc --corner tt,slow_cold,fast_hot --samples 0 -j 8` for each version kept for a while; for the kept start-up that batch took 9.9 minutes.
 
 ## Test switch closing while the start-up holds
 
@@ -191,3 +191,4 @@ Each entry is a failure met while building the first cut at transistor level, wi
 - **Cause:** not found. A sample that stopped as its switch closed ran through with no source selected.
 - **Fix:** the events deck sets gmin to 1e-11 S, ten times the default, which moves vref by 75 uV in a sample run both ways. Every sample of the 300 us and 1 ms ramps then runs. Sample 8 of the 3 ms ramp still stops as its switch closes, and stands in signoff/pending.
 - **Run:** `make review_supply_events CORES=2` at commit ca40d4d.
+- **Failed again:** with Qs's cascode the 1 ms ramp at fast_hot stopped on a too-small timestep at 0.21 ms (about 0.7 V of supply) with steps of at most 1 us. With 0.5 us it runs (ramp peak 1.1942 V, as before the cascode); ten times more gmin also let it run but moved vref by 0.5 mV. Run: `signoff sim` of copies of events at fast_hot, extracted core.
