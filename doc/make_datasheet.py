@@ -94,7 +94,8 @@ def source(row):
 
 
 def corner_cell(records, corner, unit):
-    own = [value for where, value in records if where == corner or where.startswith(f"{corner} temp=")]
+    own = [value for where, value in records
+           if where == corner or (where.startswith(f"{corner} ") and " sample" not in where)]
     if not own:
         return ""
     return " / ".join(number(value, unit) for value in own)

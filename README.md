@@ -46,17 +46,17 @@ Rows of the specification:
 |---|---|---|---|---|---|
 | noise_10k | at most 400 nV/rtHz | 202.2 nV/rtHz | 240.5 nV/rtHz | extracted core | met |
 | tc_box | at most 75 ppm/C | 9.428 ppm/C | 25.82 ppm/C | extracted core | met |
-| tc_box_mismatch | at most 75 ppm/C, every one of 20 samples | 6.504 ppm/C | 45.93 ppm/C | extracted core | met |
+| tc_box_mismatch | at most 75 ppm/C, every one of 20 samples | 6.493 ppm/C | 45.8 ppm/C | extracted core | met |
 | psrr_10k | at least 40 dB | 87.74 dB | 88.59 dB | extracted core | met |
 | phase_margin | at least 55 deg | 67.68 deg | 68.56 deg | extracted core | met |
-| settle | at most 50 us, at -40 and 85 C | 0 us | 2.68 us | extracted core | met |
+| settle | at most 50 us, at -40 and 85 C | 0 us | 1.848 us | extracted core | met |
 | supply_current | at most 120 uA, at tt | 99.39 uA | 99.39 uA | extracted core | met |
 | vbe_at_pad | at most 1000 uV | 91.6 uV | 156.2 uV | extracted core | met |
 | vout_typical | 1.188 to 1.212 V, at tt | 1.1997 V | 1.1997 V | extracted core | met |
 | vout_corners | 1.164 to 1.236 V | 1.1941 V | 1.2033 V | extracted core | met |
 | startup_slow_ramp | 1.164 to 1.236 V | 1.1941 V | 1.2033 V | extracted core | met |
 | startup_slow_ramp_mismatch | 1.164 to 1.236 V, every one of 10 samples | 1.1857 V | 1.2166 V | extracted core | met |
-| model_agreement | at most 2000 uV | 4.774 uV | 4.824 uV | model against extracted core | met |
+| model_agreement | at most 2000 uV | 4.774 uV | 4.823 uV | model against extracted core | met |
 | tar_bench | at most 0 | 0 | 0 | RTL in Icarus | met |
 | tar_bench_checks | at least 100 | 2384 | 2384 | RTL in Icarus | met |
 | tar_reset | at most 0 | 0 | 0 | RTL in Icarus | met |
@@ -72,27 +72,39 @@ The project's own rows:
 
 | Row | Limit | Least | Greatest | Source | Status |
 |---|---|---|---|---|---|
-| ptat_at_pad | at most 1000 uV | 10.6 uV | 97.5 uV | extracted core | met |
+| ptat_at_pad | at most 1000 uV | 13.8 uV | 97.2 uV | extracted core | met |
 | vref_at_pad | at most 1000 uV | 330 uV | 403 uV | extracted core | met |
-| select_vref_step | at most 1 % | 0.01583 % | 0.5544 % | extracted core | met |
+| select_vref_step | at most 1 % | 0.01474 % | 0.5561 % | extracted core | met |
 | test_path_off_without_vddl | at most 10 mV | 1.2e-08 mV | 0.00017 mV | extracted core | met |
-| output_pole | at least 2.2 | 3.236 | 3.73 | extracted core | met |
-| nulling_zero | at least 10 | 16.6 | 23.29 | extracted core | met |
+| output_pole | at least 2.2 | 3.236 | 3.729 | extracted core | met |
+| nulling_zero | at least 10 | 16.62 | 23.31 | extracted core | met |
 | nulling_zero_half_plane | at least 1 | 1 | 1 | extracted core | met |
 | loop_gain_dc | at least 40 dB | 44.45 dB | 47.93 dB | extracted core | met |
-| startup_peak | at most 1.32 V, at -40 and 85 C | 1.1952 V | 1.2259 V | extracted core | met |
-| startup_peak_mismatch | at most 1.32 V, every one of 30 samples | 1.1853 V | 1.2221 V | extracted core | met |
+| startup_peak | at most 1.32 V, at -40 and 85 C | 1.1955 V | 1.2373 V | extracted core | met |
+| startup_peak_mismatch | at most 1.32 V, every one of 30 samples | 1.1898 V | 1.2267 V | extracted core | met |
 | slow_ramp_peak | at most 1.32 V | 1.1942 V | 1.2033 V | extracted core | met |
 | slow_ramp_peak_mismatch | at most 1.32 V, every one of 10 samples | 1.1857 V | 1.2166 V | extracted core | met |
-| shallow_dip_peak | at most 1.32 V | 1.1954 V | 1.2095 V | extracted core | met |
+| shallow_dip_peak | at most 1.32 V | 1.1954 V | 1.2094 V | extracted core | met |
 | deep_dip_peak | at most 1.32 V | 1.2088 V | 1.2488 V | extracted core | met |
 | dip_recovery | 1.164 to 1.236 V | 1.1941 V | 1.2033 V | extracted core | met |
-| startup_fast_peak | at most 1.32 V, at -40 and 85 C | 1.1983 V | 1.2440 V | extracted core | met |
-| fast_dip_peak | at most 1.32 V | 1.2022 V | 1.2513 V | extracted core | met |
+| startup_fast_peak | at most 1.32 V, at -40 and 85 C | 1.1983 V | 1.2335 V | extracted core | met |
+| qs_vce_startup | at most 1.6 V, at -40 and 85 C | 0.6987 V | 1.0105 V | extracted core | met |
+| qs_vce_fast_ramp | at most 1.6 V, at -40 and 85 C | 0.7167 V | 1.0257 V | extracted core | met |
+| qs_vce_slow_ramp | at most 1.6 V | 0.6388 V | 0.9089 V | extracted core | met |
+| edge_ramp_peak | at most 1.32 V, at -40 and 85 C | 1.1952 V | 1.4007 V | extracted core | missed, pending |
+| edge_dip_peak | at most 1.32 V, at -40 and 85 C | 1.1983 V | 1.4323 V | extracted core | missed, pending |
+| edge_dip_levels_peak | at most 1.32 V, at -40 and 85 C | 1.2890 V | 1.3727 V | extracted core | missed, pending |
+| fast_dip_peak | at most 1.32 V | 1.2033 V | 1.2514 V | extracted core | met |
 | fast_dip_recovery | at most 1 % | 0 % | 0 % | extracted core | met |
+| selected_ramp_peak | at most 1.32 V | 1.1942 V | 1.2034 V | extracted core | met |
+| selected_ramp_peak_mismatch | at most 1.32 V, every one of 10 samples | 1.1917 V | 1.2841 V | extracted core | met |
+| selected_dip_peak | at most 1.32 V | 1.1986 V | 1.2044 V | extracted core | met |
+| selected_recovery | at most 1 % | 0.004689 % | 0.01014 % | extracted core | met |
+| vddl_loss_peak | at most 1.32 V | 1.1942 V | 1.2036 V | extracted core | met |
+| vddl_loss_recovery | at most 1 % | 0 % | 0 % | extracted core | met |
 | model_noise | at most 10 % | 0.4947 % | 0.6489 % | model against extracted core | met |
 
-Figures from signoff run signoff/agref.toml at commit f2afbf4.
+Figures from signoff run signoff/agref.toml at commit e19e32b.
 
 <!-- end of summary -->
 

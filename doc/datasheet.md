@@ -38,10 +38,11 @@ agref is a 1.2 V bandgap reference, hard IP on IHP SG13G2, for the synthesizer a
    |     cascoded PMOS mirror -> pbias, pcas, vptat        sclk sdi sload rst_n -> en_vbe en_ptat en_vref, sdo
    |     Rb 386k rppd                                      |
    |                                                       agref_tmux: level shifters vddl -> vdd,
-   +-- agref_startup: Qs (32 units at vc2) against           6 to 14 us turn-on delay a source,
-   |     0.3 + 0.6 uA pull-ups; pulls pbias and shorts     one TG and one Riso a source,
-   |     d1 to d2 until the core runs                      pad pull-down while idle, VBE hold
-   |                                                       until the switch closes
+   +-- agref_startup: Qs (32 units at vc2, cascoded)         6 to 14 us turn-on delay a source,
+   |     against 0.3 + 0.6 uA pull-ups; pulls pbias and    one TG and one Riso a source,
+   |     shorts d1 to d2 until the core runs               pad pull-down while idle, VBE hold
+   |                                                       until the switch closes, all off
+   |                                                       while the start-up holds
    +-- agref_amp: cascoded 40 uA tail, NMOS mirror         vc2 (200k), vptat (200k), vref (300k) -> atest
    |     48u/8u, M6 20u/2u, cascoded M7,
    |     Cc 2.8 pF + Rz 7.5k
@@ -54,23 +55,23 @@ agref is a 1.2 V bandgap reference, hard IP on IHP SG13G2, for the synthesizer a
 
 ## Performance
 
-Every figure is from ngspice at transistor level with the drawn core's extracted netlist (capacitance only) and the other blocks as schematics, except where the source column says model or RTL. The corners are tt (27 C, 3.3 V), slow_cold (ss, wcs passives and npn, -40 C, 3.0 V, vddl 1.08 V) and fast_hot (ff, bcs passives and npn, 85 C, 3.6 V, vddl 1.32 V). Mismatch rows run fixed seeds at tt.
+Every figure is from ngspice at transistor level with the drawn core's extracted netlist (capacitance only) and the other blocks as schematics, except where the source column says model or RTL. The corners are tt (27 C, 3.3 V), slow_cold (ss, wcs passives and npn, -40 C, 3.0 V, vddl 1.08 V) and fast_hot (ff, bcs passives and npn, 85 C, 3.6 V, vddl 1.32 V). Mismatch rows run fixed seeds at tt, except selected_ramp_peak_mismatch, which runs at slow_cold.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | noise_10k | at most 400 nV/rtHz | 225.5 | 202.2 | 240.5 | extracted core | met |
 | tc_box | at most 75 ppm/C | 9.428 | 25.82 | 10.54 | extracted core | met |
-| tc_box_mismatch | at most 75 ppm/C, every one of 20 samples | 6.504 to 45.93 |  |  | extracted core | met |
+| tc_box_mismatch | at most 75 ppm/C, every one of 20 samples | 6.493 to 45.8 |  |  | extracted core | met |
 | psrr_10k | at least 40 dB | 87.74 | 87.78 | 88.59 | extracted core | met |
 | phase_margin | at least 55 deg | 68.56 | 67.68 | 67.97 | extracted core | met |
-| settle | at most 50 us, at -40 and 85 C | 0.6657 / 0.6885 | 2.343 / 2.68 | 0 / 0 | extracted core | met |
+| settle | at most 50 us, at -40 and 85 C | 0.1967 / 0.3975 | 1.592 / 1.848 | 0 / 0 | extracted core | met |
 | supply_current | at most 120 uA, at tt | 99.39 |  |  | extracted core | met |
 | vbe_at_pad | at most 1000 uV | 121.8 | 156.2 | 91.6 | extracted core | met |
 | vout_typical | 1.188 to 1.212 V, at tt | 1.1997 |  |  | extracted core | met |
 | vout_corners | 1.164 to 1.236 V | 1.1997 | 1.2033 | 1.1941 | extracted core | met |
 | startup_slow_ramp | 1.164 to 1.236 V | 1.1997 | 1.2033 | 1.1941 | extracted core | met |
 | startup_slow_ramp_mismatch | 1.164 to 1.236 V, every one of 10 samples | 1.1857 to 1.2166 |  |  | extracted core | met |
-| model_agreement | at most 2000 uV | 4.818 | 4.774 | 4.824 | model against extracted core | met |
+| model_agreement | at most 2000 uV | 4.818 | 4.774 | 4.823 | model against extracted core | met |
 | tar_bench | at most 0 | 0 |  |  | RTL in Icarus | met |
 | tar_bench_checks | at least 100 | 2384 |  |  | RTL in Icarus | met |
 | tar_reset | at most 0 | 0 |  |  | RTL in Icarus | met |
@@ -81,27 +82,39 @@ Every figure is from ngspice at transistor level with the drawn core's extracted
 | tar_hold_fast | at least 0 ns | 0.1143 |  |  | OpenROAD flow | met |
 | noise_10k_stretch | at most 250 nV/rtHz | 225.5 | 202.2 | 240.5 | extracted core | met (stretch) |
 | vout_sigma_stretch | at most 0.01 V, sigma 30 samples | 0.00807 to 0.00807 |  |  | extracted core | met (stretch) |
-| ptat_at_pad | at most 1000 uV | 69.6 | 10.6 | 97.5 | extracted core | met |
+| ptat_at_pad | at most 1000 uV | 68.4 | 13.8 | 97.2 | extracted core | met |
 | vref_at_pad | at most 1000 uV | 367 | 403 | 330 | extracted core | met |
-| select_vref_step | at most 1 % | 0.3222 / 0.01775 / 0.5111 / 0.3223 | 0.2629 / 0.0231 / 0.4721 | 0.3778 / 0.01583 / 0.5544 | extracted core | met |
+| select_vref_step | at most 1 % | 0.3226 / 0.01634 / 0.509 | 0.2631 / 0.02127 / 0.472 | 0.378 / 0.01474 / 0.5561 / 0.3779 | extracted core | met |
 | test_path_off_without_vddl | at most 10 mV | 2e-06 | 1.2e-08 | 0.00017 | extracted core | met |
-| output_pole | at least 2.2 | 3.73 | 3.236 | 3.661 | extracted core | met |
-| nulling_zero | at least 10 | 17.54 | 23.29 | 16.6 | extracted core | met |
+| output_pole | at least 2.2 | 3.729 | 3.236 | 3.661 | extracted core | met |
+| nulling_zero | at least 10 | 17.56 | 23.31 | 16.62 | extracted core | met |
 | nulling_zero_half_plane | at least 1 | 1 | 1 | 1 | extracted core | met |
 | loop_gain_dc | at least 40 dB | 46.97 | 47.93 | 44.45 | extracted core | met |
-| startup_peak | at most 1.32 V, at -40 and 85 C | 1.1983 / 1.2108 | 1.2033 / 1.2259 | 1.1952 / 1.2051 | extracted core | met |
-| startup_peak_mismatch | at most 1.32 V, every one of 30 samples | 1.1853 to 1.2221 |  |  | extracted core | met |
+| startup_peak | at most 1.32 V, at -40 and 85 C | 1.1983 / 1.2191 | 1.2033 / 1.2373 | 1.1955 / 1.2138 | extracted core | met |
+| startup_peak_mismatch | at most 1.32 V, every one of 30 samples | 1.1898 to 1.2267 |  |  | extracted core | met |
 | slow_ramp_peak | at most 1.32 V | 1.1997 | 1.2033 | 1.1942 | extracted core | met |
 | slow_ramp_peak_mismatch | at most 1.32 V, every one of 10 samples | 1.1857 to 1.2166 |  |  | extracted core | met |
-| shallow_dip_peak | at most 1.32 V | 1.2063 | 1.2095 | 1.1954 | extracted core | met |
-| deep_dip_peak | at most 1.32 V | 1.2191 | 1.2488 | 1.2088 | extracted core | met |
+| shallow_dip_peak | at most 1.32 V | 1.2063 | 1.2094 | 1.1954 | extracted core | met |
+| deep_dip_peak | at most 1.32 V | 1.2273 | 1.2488 | 1.2088 | extracted core | met |
 | dip_recovery | 1.164 to 1.236 V | 1.1997 | 1.2033 | 1.1941 | extracted core | met |
-| startup_fast_peak | at most 1.32 V, at -40 and 85 C | 1.1983 / 1.2084 | 1.2033 / 1.2257 | 1.2440 / 1.1989 | extracted core | met |
-| fast_dip_peak | at most 1.32 V | 1.2022 | 1.2033 | 1.2513 | extracted core | met |
+| startup_fast_peak | at most 1.32 V, at -40 and 85 C | 1.1983 / 1.2121 | 1.2033 / 1.2335 | 1.2198 / 1.2006 | extracted core | met |
+| qs_vce_startup | at most 1.6 V, at -40 and 85 C | 1.0032 / 0.7043 | 1.0105 / 0.7155 | 0.9985 / 0.6987 | extracted core | met |
+| qs_vce_fast_ramp | at most 1.6 V, at -40 and 85 C | 1.0257 / 0.7251 | 1.0245 / 0.7324 | 1.0244 / 0.7167 | extracted core | met |
+| qs_vce_slow_ramp | at most 1.6 V | 0.7975 | 0.9089 | 0.6388 | extracted core | met |
+| edge_ramp_peak | at most 1.32 V, at -40 and 85 C | 1.1983 / 1.3661 | 1.2033 / 1.4007 | 1.1952 / 1.3311 | extracted core | missed, pending |
+| edge_dip_peak | at most 1.32 V, at -40 and 85 C | 1.1983 / 1.4017 | 1.2033 / 1.4323 | 1.2258 / 1.2514 | extracted core | missed, pending |
+| edge_dip_levels_peak | at most 1.32 V, at -40 and 85 C | 1.3125 / 1.3427 | 1.2890 / 1.3126 | 1.3288 / 1.3727 | extracted core | missed, pending |
+| fast_dip_peak | at most 1.32 V | 1.2043 | 1.2033 | 1.2514 | extracted core | met |
 | fast_dip_recovery | at most 1 % | 0 | 0 | 0 | extracted core | met |
+| selected_ramp_peak | at most 1.32 V | 1.1998 | 1.2034 | 1.1942 | extracted core | met |
+| selected_ramp_peak_mismatch | at most 1.32 V, every one of 10 samples | 1.1917 to 1.2841 |  |  | extracted core | met |
+| selected_dip_peak | at most 1.32 V | 1.2044 | 1.2034 | 1.1986 | extracted core | met |
+| selected_recovery | at most 1 % | 0.007502 | 0.01014 | 0.004689 | extracted core | met |
+| vddl_loss_peak | at most 1.32 V | 1.1998 | 1.2036 | 1.1942 | extracted core | met |
+| vddl_loss_recovery | at most 1 % | 0 | 0 | 0 | extracted core | met |
 | model_noise | at most 10 % | 0.5253 | 0.4947 | 0.6489 | model against extracted core | met |
 
-Figures from signoff run signoff/agref.toml at commit f2afbf4.
+Figures from signoff run signoff/agref.toml at commit e19e32b.
 
 ## Output against temperature
 
@@ -123,7 +136,7 @@ The model is held to the extracted circuit within 2 mV (model_agreement). The er
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Largest gap, model less extracted (uV) | 4.818 | 4.774 | 4.824 |
+| Largest gap, model less extracted (uV) | 4.818 | 4.774 | 4.823 |
 | at (C) | 75 | -15 | 75 |
 | Model vref at the corner's temperature (V) | 1.1997 | 1.2033 | 1.1941 |
 | Model noise at 10 kHz (nV/rtHz) | 224.3 | 201.2 | 238.9 |
@@ -172,8 +185,8 @@ Under mismatch the model predicts a sigma of 7.73 mV for vref at tt. The 30 fixe
 |---|---|---|---|
 | Unity-gain frequency (MHz) | 1 | 0.7897 | 1.218 |
 | Phase margin (deg) | 68.56 | 67.68 | 67.97 |
-| Output pole over f_u | 3.73 | 3.236 | 3.661 |
-| Nulling zero over f_u | 17.54 | 23.29 | 16.6 |
+| Output pole over f_u | 3.729 | 3.236 | 3.661 |
+| Nulling zero over f_u | 17.56 | 23.31 | 16.62 |
 
 ## Start-up and supply current
 
@@ -188,9 +201,10 @@ Under mismatch the model predicts a sigma of 7.73 mV for vref at tt. The 30 fixe
 
 The specification's 120 uA holds at the typical corner (supply_current). The current grows with the supply and the temperature to 131.6 uA at fast_hot.
 
-The output peaks at 1.226 V at most while the supply ramps in 10 us (startup_peak, both temperature ends of each corner).
+The output peaks at 1.237 V at most while the supply ramps in 10 us (startup_peak, both temperature ends of each corner).
 
-The crossing runs of `make crossings` (Crossing runs, supply current) gave 130.5 uA at ff, 85 C and 3.0 V, with the same circuits.
+The crossing runs of `make crossings` (Crossing runs, supply current) gave 130.5 uA at ff, 85 C and 3.0 V, at commit d457d0a, before Qs's cascode and the test switches' hold.
+
 
 ## Test access
 
@@ -203,7 +217,7 @@ Four bits are shifted in on the rising edge of sclk with sload low, bit 3 first,
 | 10 | PTAT voltage (vptat) through 200 kOhm |
 | 11 | vref through 300 kOhm |
 
-Bits [3:2] are only read back. A source's switch closes 6 to 14 us after the load edge. Until then the pad is held at the VBE of a 32-unit replica, so a change of selection never charges the 50 pF from the core's own nodes. Every selection frame of the testpad bench holds vref within 1 % (select_vref_step). The register has no power-on clear. In the application rst_n must be held low until vddl is valid, and atest is left open. A selection that a register without reset comes up with would otherwise load its node through Riso (VBE into a grounded pad draws 3 uA from vc2, and 3 uA drawn while the pad charged from 0 V lifted vref 5 % in the testpad runs before the hold was added).
+Bits [3:2] are only read back. A source's switch closes 6 to 14 us after the load edge. Until then the pad is held at the VBE of a 32-unit replica, so a change of selection never charges the 50 pF from the core's own nodes. Every selection frame of the testpad bench holds vref within 1 % (select_vref_step). While the start-up holds the loop, at power-up or in a supply dip, every switch and the replica are off, and a selected source's switch closes after the same delay counted from the end of the hold. A loss of vddl while vdd stays up leaves the level shifters and the pad in their last state until the register is reset after vddl returns. The register has no power-on clear. In the application rst_n must be held low until vddl is valid, and atest is left open. A selection that a register without reset comes up with would otherwise load its node through Riso (VBE into a grounded pad draws 3 uA from vc2, and 3 uA drawn while the pad charged from 0 V lifted vref 5 % in the testpad runs before the hold was added).
 
 The production test and its limits are in [agref production test](test_procedure.md) and [Test limits](test_limits.md).
 
