@@ -555,9 +555,14 @@ is planned and no result exists.
        first. See Design failures, Overshoot on supply edges when hot. The
        misses stand in signoff/pending (edges_hot).
      - Waveform copies of fastramp and fastdip on the extracted core, at
-       each corner and temperature named in Design failures. ``make
-       edges`` was not run again, because the start-up is unchanged
-       apart from Qs's cascode.
+       each corner and temperature named in Design failures. ``make -j7
+       edges`` over 10 ramps, 12 dip levels and three edges at commit
+       0a4937d: 20 of 276 cases over 1.32 V, the worst 1.4323 V (0.8 V dip,
+       slow_cold, 85 C) and 1.4214 V (50 us ramp, slow_cold, 85 C), every
+       recovery 0 % (Crossing runs, Dense sweep of ramps and dips). CI
+       judges the worst ramp times and dip levels at both temperature ends
+       in rows edge_ramp_peak, edge_dip_peak and edge_dip_levels_peak,
+       pending with their attempts.
    * - R24
      - Qs's collector sat at vdd while the core was at zero current, so its
        VCE reached 3.43 V at fast_hot on a 1 us ramp, above npn13G2's
