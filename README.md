@@ -91,9 +91,9 @@ The project's own rows:
 | qs_vce_startup | at most 1.6 V, at -40 and 85 C | 0.6987 V | 1.0105 V | extracted core | met |
 | qs_vce_fast_ramp | at most 1.6 V, at -40 and 85 C | 0.7167 V | 1.0257 V | extracted core | met |
 | qs_vce_slow_ramp | at most 1.6 V | 0.6388 V | 0.9089 V | extracted core | met |
-| edge_ramp_peak | at most 1.32 V, at -40 and 85 C | 1.1952 V | 1.4007 V | extracted core | missed, pending |
+| edge_ramp_peak | at most 1.32 V, at -40 and 85 C | 1.1952 V | 1.4214 V | extracted core | missed, pending |
 | edge_dip_peak | at most 1.32 V, at -40 and 85 C | 1.1983 V | 1.4323 V | extracted core | missed, pending |
-| edge_dip_levels_peak | at most 1.32 V, at -40 and 85 C | 1.2890 V | 1.3727 V | extracted core | missed, pending |
+| edge_dip_levels_peak | at most 1.32 V, at -40 and 85 C | 1.2607 V | 1.3739 V | extracted core | missed, pending |
 | fast_dip_peak | at most 1.32 V | 1.2033 V | 1.2514 V | extracted core | met |
 | fast_dip_recovery | at most 1 % | 0 % | 0 % | extracted core | met |
 | selected_ramp_peak | at most 1.32 V | 1.1942 V | 1.2034 V | extracted core | met |
@@ -104,7 +104,7 @@ The project's own rows:
 | vddl_loss_recovery | at most 1 % | 0 % | 0 % | extracted core | met |
 | model_noise | at most 10 % | 0.4947 % | 0.6489 % | model against extracted core | met |
 
-Figures from signoff run signoff/agref.toml at commit e19e32b.
+Figures from signoff run signoff/agref.toml at commit 88a13a8.
 
 <!-- end of summary -->
 

@@ -101,9 +101,9 @@ Every figure is from ngspice at transistor level with the drawn core's extracted
 | qs_vce_startup | at most 1.6 V, at -40 and 85 C | 1.0032 / 0.7043 | 1.0105 / 0.7155 | 0.9985 / 0.6987 | extracted core | met |
 | qs_vce_fast_ramp | at most 1.6 V, at -40 and 85 C | 1.0257 / 0.7251 | 1.0245 / 0.7324 | 1.0244 / 0.7167 | extracted core | met |
 | qs_vce_slow_ramp | at most 1.6 V | 0.7975 | 0.9089 | 0.6388 | extracted core | met |
-| edge_ramp_peak | at most 1.32 V, at -40 and 85 C | 1.1983 / 1.3661 | 1.2033 / 1.4007 | 1.1952 / 1.3311 | extracted core | missed, pending |
-| edge_dip_peak | at most 1.32 V, at -40 and 85 C | 1.1983 / 1.4017 | 1.2033 / 1.4323 | 1.2258 / 1.2514 | extracted core | missed, pending |
-| edge_dip_levels_peak | at most 1.32 V, at -40 and 85 C | 1.3125 / 1.3427 | 1.2890 / 1.3126 | 1.3288 / 1.3727 | extracted core | missed, pending |
+| edge_ramp_peak | at most 1.32 V, at -40 and 85 C | 1.2470 / 1.3910 / 1.1983 / 1.3661 | 1.2504 / 1.4214 / 1.2033 / 1.4007 | 1.2461 / 1.3609 / 1.1952 / 1.3311 | extracted core | missed, pending |
+| edge_dip_peak | at most 1.32 V, at -40 and 85 C | 1.1983 / 1.4017 / 1.1983 / 1.4020 | 1.2033 / 1.4323 / 1.2215 / 1.4323 | 1.2258 / 1.2514 / 1.2179 / 1.2437 | extracted core | missed, pending |
+| edge_dip_levels_peak | at most 1.32 V, at -40 and 85 C | 1.3342 / 1.3391 / 1.2613 / 1.2643 | 1.3085 / 1.3132 / 1.2923 / 1.2607 | 1.3739 / 1.3727 / 1.2622 / 1.3731 | extracted core | missed, pending |
 | fast_dip_peak | at most 1.32 V | 1.2043 | 1.2033 | 1.2514 | extracted core | met |
 | fast_dip_recovery | at most 1 % | 0 | 0 | 0 | extracted core | met |
 | selected_ramp_peak | at most 1.32 V | 1.1998 | 1.2034 | 1.1942 | extracted core | met |
@@ -114,7 +114,7 @@ Every figure is from ngspice at transistor level with the drawn core's extracted
 | vddl_loss_recovery | at most 1 % | 0 | 0 | 0 | extracted core | met |
 | model_noise | at most 10 % | 0.5253 | 0.4947 | 0.6489 | model against extracted core | met |
 
-Figures from signoff run signoff/agref.toml at commit e19e32b.
+Figures from signoff run signoff/agref.toml at commit 88a13a8.
 
 ## Output against temperature
 
