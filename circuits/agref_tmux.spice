@@ -30,11 +30,13 @@ xwout_b out_b vss cparasitic c=5f
 .ends agref_tmux_ls
 
 * TURN-ON DELAY
-* A source's switch closes 6 to 14 us after its enable and opens within
-* 20 ns, so every change of selection leaves a gap in which the pad is held
-* near VBE before the next node sees it. The start-up's hold opens the switch
-* at once and empties the delay, so the switch closes 6 to 14 us after the
-* hold ends as after a fresh selection.
+* A source's switch closes 6 to 14 us after its enable at the three sign-off
+* corners, and later with slow transistors at 85 C and 3.0 V, because the
+* current of xslow_n1 and xslow_n2 falls with slow MOS, heat and low supply.
+* It opens within 20 ns, so every change of selection leaves a gap in which
+* the pad is held near VBE before the next node sees it. The start-up's hold
+* opens the switch at once and empties the delay, so the switch closes after
+* the same delay counted from the end of the hold, as after a fresh selection.
 .subckt agref_tmux_delay vdd vss on hold hold_b gate_n gate_p
 
 xslow_n1 slow on nslow vss sg13_hv_nmos w=0.3u l=200u    $ two in series, sets the delay with xhold

@@ -346,10 +346,10 @@ is planned and no result exists.
        selection from a pad at 0 V lifted vref 5.3 %, which testpad had not
        read because it took only vref's minimum.
      - high
-     - Each switch closes 6 to 14 us after its enable, and until then the pad
-       is held at the VBE of a 32-unit replica. Row select_vref_step on every
-       selection frame of testpad. See Design failures, vref moved by a
-       change of test selection.
+     - Each switch closes 6 to 14 us after its enable at the three sign-off
+       corners, and until then the pad is held at the VBE of a 32-unit
+       replica. Row select_vref_step on every selection frame of testpad.
+       See Design failures, vref moved by a change of test selection.
      - testpad, largest departure over the four frames 0.60 / 0.55 / 0.67 %
        at tt / slow_cold / fast_hot before the headroom sizes, and 0.511 /
        0.472 / 0.554 % in the sign-off run at commit f2afbf4.
@@ -594,7 +594,7 @@ is planned and no result exists.
        1.2034 / 1.1942 V at tt / slow_cold / fast_hot, and 1.2848 V at most
        over the 10 samples. The switch closes 20.2 / 17.0 / 23.9 us after
        the hold ends, where the supply is still 1.96 / 2.23 / 1.68 V and the
-       delay runs longer than its 6 to 14 us at 3.0 to 3.6 V. ``make
+       delay runs longer than its 6 to 14 us at the sign-off corners. ``make
        review_supply_events CORES=2`` (300 us, 1 ms and 3 ms ramps at
        slow_cold, 10 samples each): 1.2848 V at most at 1 ms. At 300 us
        sample 8 misses with 1.3298 V (the other nine at most 1.2799 V). A
@@ -609,6 +609,13 @@ is planned and no result exists.
        and 0.96 V of supply. The replica then lifted the pad to 0.21 V on
        the 1 ms ramp while the core carried no current, and the switch gate
        stays below 0.13 V in every run.
+   * - R26
+     - The turn-on delay was stated as 6 to 14 us with no condition; slow
+       transistors at 85 C and 3.0 V make it longer.
+     - low
+     - Statements name the sign-off corners; the block diagram drops the
+       range.
+     - None; documents only.
    * - U1
      - The soft release is still timed after the supply detector, so on a
        slow ramp at ff and 85 C the short opens near 1.7 V while the bias

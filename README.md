@@ -19,7 +19,7 @@ error is untrimmed.
    |     cascoded PMOS mirror -> pbias, pcas, vptat        sclk sdi sload rst_n -> en_vbe en_ptat en_vref, sdo
    |     Rb 386k rppd                                      |
    |                                                       agref_tmux: level shifters vddl -> vdd,
-   +-- agref_startup: Qs (32 units at vc2, cascoded)         6 to 14 us turn-on delay a source,
+   +-- agref_startup: Qs (32 units at vc2, cascoded)         one turn-on delay a source,
    |     against 0.3 + 0.6 uA pull-ups; pulls pbias and    one TG and one Riso a source,
    |     shorts d1 to d2 until the core runs               pad pull-down while idle, VBE hold
    |                                                       until the switch closes, all off

@@ -94,7 +94,7 @@ Four bits are shifted in on the rising edge of sclk with sload low, bit 3 first,
 | 10 | PTAT voltage (vptat) through 200 kOhm |
 | 11 | vref through 300 kOhm |
 
-Bits [3:2] are only read back. A source's switch closes 6 to 14 us after the load edge. Until then the pad is held at the VBE of a 32-unit replica, so a change of selection never charges the 50 pF from the core's own nodes. Every selection frame of the testpad bench holds vref within 1 % (select_vref_step). While the start-up holds the loop, at power-up or in a supply dip, every switch and the replica are off, and a selected source's switch closes after the same delay counted from the end of the hold. A loss of vddl while vdd stays up leaves the level shifters and the pad in their last state until the register is reset after vddl returns. The register has no power-on clear. In the application rst_n must be held low until vddl is valid, and atest is left open. A selection that a register without reset comes up with would otherwise load its node through Riso (VBE into a grounded pad draws 3 uA from vc2, and 3 uA drawn while the pad charged from 0 V lifted vref 5 % in the testpad runs before the hold was added).
+Bits [3:2] are only read back. A source's switch closes 6 to 14 us after the load edge at the three sign-off corners, and later with slow transistors at 85 C and 3.0 V. Until then the pad is held at the VBE of a 32-unit replica, so a change of selection never charges the 50 pF from the core's own nodes. Every selection frame of the testpad bench holds vref within 1 % (select_vref_step). While the start-up holds the loop, at power-up or in a supply dip, every switch and the replica are off, and a selected source's switch closes after the same delay counted from the end of the hold. A loss of vddl while vdd stays up leaves the level shifters and the pad in their last state until the register is reset after vddl returns. The register has no power-on clear. In the application rst_n must be held low until vddl is valid, and atest is left open. A selection that a register without reset comes up with would otherwise load its node through Riso (VBE into a grounded pad draws 3 uA from vc2, and 3 uA drawn while the pad charged from 0 V lifted vref 5 % in the testpad runs before the hold was added).
 
 The production test and its limits are in [agref production test](test_procedure.md) and [Test limits](test_limits.md).
 

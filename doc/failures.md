@@ -114,7 +114,7 @@ Each entry is a failure met while building the first cut at transistor level, wi
 
 - **Failed:** selecting VBE while the pad still held vref pulled vref down to 1.142 V at tt, 1.157 V at slow_cold and 1.126 V at fast_hot. With the pad emptied through its pull-down before the next switch closed (a turn-on delay in each path), the first VBE selection from a pad at 0 V lifted vref by 5.3 % at tt and the vref selection from 0 V pulled it 1.3 % low.
 - **Cause:** the 50 pF pad charges through Riso from the core's own nodes. 3 uA drawn from vc2 raises the PTAT current by about 17 %, and the same pushed in lowers it. testpad had read only vref's minimum, so the rise on a VBE selection from 0 V went unseen.
-- **Fix:** each switch closes 6 to 14 us after its enable, and until then the pad is held at the VBE of a 32-unit replica fed 10 uA from vdd, 36 mV above vc2 at 27 C. The row select_vref_step reads vref's largest departure over every selection frame.
+- **Fix:** each switch closes 6 to 14 us after its enable at the three sign-off corners, and until then the pad is held at the VBE of a 32-unit replica fed 10 uA from vdd, 36 mV above vc2 at 27 C. The row select_vref_step reads vref's largest departure over every selection frame.
 - **Run:** `signoff sim signoff/agref.toml testpad --corner CORNER`: worst frame 0.60 / 0.55 / 0.67 % at tt / slow_cold / fast_hot (the vref selection), extracted core. testpad took 2.4 minutes at tt.
 
 ## Input pair near triode when hot

@@ -48,7 +48,7 @@ A frame is four bits, b3 first, one bit a microsecond on sdi with sload low. Eac
 | 5 | Frame 0011 | 200 us | atest, corrected, against the vref limits |
 | 6 | Frame 1000, which selects none, then three shift clocks with sdi low | | sdo high after the frame, low after each clock |
 
-A source's switch closes 6 to 14 us after the load edge. Until then the pad is held near VBE by a replica in the multiplexer, so a change of selection does not move vref by more than 1 % (select_vref_step). The rest of the 200 us wait covers the settling of the 50 pF load through each source's Riso. The testpad bench runs steps 1 to 5 on the extracted core at every corner and holds each pad reading within 1 mV of the node's own value with the test path off.
+A source's switch closes 6 to 14 us after the load edge at the three sign-off corners, and later with slow transistors at 85 C and 3.0 V. Until then the pad is held near VBE by a replica in the multiplexer, so a change of selection does not move vref by more than 1 % (select_vref_step). The rest of the 200 us wait covers the settling of the 50 pF load through each source's Riso. The testpad bench runs steps 1 to 5 on the extracted core at every corner and holds each pad reading within 1 mV of the node's own value with the test path off.
 
 Each pad reading is corrected for the divider of Riso and the meter before it is compared with its limits:
 
